@@ -1,0 +1,373 @@
+# Source cell generator
+
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+from .geometry import Cell, GeometryError, Port
+from .rules import RuleError, RuleTable
+from .spice import read_subcircuit
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+POWER = {"VPWR": ("power", "inout"), "VGND": ("ground", "inout"),
+         "VPB": ("power", "inout"), "VNB": ("ground", "inout")}
+
+
+def _um(value, where: str, grid: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(f"{where}: expected a number, found {value!r}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % grid:
+        raise DescriptionError(f"{where}: {value} um is off the {grid} nm grid")
+    return nm
+
+
+class Generator:
+    """Draws a cell from its placement description and schematic in a row template."""
+
+    def __init__(self, description: str | Path, rules: RuleTable, schematic: str | Path | None = None):
+        self.path = Path(description)
+        try:
+            with open(self.path, "rb") as handle:
+                self.data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise DescriptionError(f"{self.path}: placement description not found") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DescriptionError(f"{self.path}: not valid TOML ({error})") from None
+        self.rules = rules
+        head = self.data.get("cell", {})
+        if "name" not in head or "template" not in head or "sites" not in head:
+            raise DescriptionError(f"{self.path}: [cell] needs name, template and sites")
+        self.name = head["name"]
+        self.template = rules.template(head["template"])
+        schematic = Path(schematic) if schematic else self.path.with_suffix(".spice")
+        self.circuit = read_subcircuit(schematic, self.name)
+        self.site = self.template["site_width"]
+        self.half = self.site // 2
+        self.cell = Cell(self.name, rules, head["template"],
+                         width=head["sites"] * self.site, height=self.template["height"])
+        self.placed: dict[str, dict] = {}
+
+    # coordinates
+    def x(self, column, where: str) -> int:
+        if isinstance(column, bool) or not isinstance(column, int):
+            raise DescriptionError(f"{where}: column {column!r} is not a whole number of half sites")
+        return column * self.half
+
+    def y(self, value, where: str) -> int:
+        return _um(value, where, self.rules.grid)
+
+    def r(self, name: str) -> int:
+        return self.rules.rule(name)
+
+    # drawing
+    def build(self) -> Cell:
+        self.fingers: dict[str, int] = {}
+        for chain in self.data.get("chain", []):
+            for name in chain.get("items", [])[1::2]:
+                if name != "-":
+                    base = name.split(".")[0]
+                    self.fingers[base] = self.fingers.get(base, 0) + 1
+        self.draw_frame()
+        for index, chain in enumerate(self.data.get("chain", [])):
+            self.draw_chain(chain, f"{self.path}: chain[{index}]")
+        missing = set(self.circuit.devices) - {name.split(".")[0] for name in self.placed}
+        if missing:
+            raise DescriptionError(f"{self.path}: devices not placed: {', '.join(sorted(missing))}")
+        for index, gate in enumerate(self.data.get("gate", [])):
+            self.draw_gate(gate, f"{self.path}: gate[{index}]")
+        unjoined = [name for name, place in self.placed.items() if not place.get("contacted")]
+        if unjoined:
+            raise DescriptionError(f"{self.path}: gates with no contact: {', '.join(sorted(unjoined))}")
+        for index, wire in enumerate(self.data.get("wire", [])):
+            self.draw_wire(wire, f"{self.path}: wire[{index}]")
+        for index, via in enumerate(self.data.get("via", [])):
+            self.draw_via(via, f"{self.path}: via[{index}]")
+        self.draw_implants()
+        self.draw_labels()
+        return self.cell
+
+    def draw_frame(self):
+        cell, t = self.cell, self.template
+        width, height = cell.width, cell.height
+        cell.add("prboundary", 0, 0, width, height)
+        cell.add("areaid_sc", 0, 0, width, height)
+        cell.add("nwell", -t["nwell_overhang"], t["nwell_bottom"], width + t["nwell_overhang"], t["nwell_top"], "VPB")
+
+        # rails on met1 and li1, joined by mcon at every site
+        for net, centre in (("VGND", 0), ("VPWR", height)):
+            half_m1 = t["rail_met1_width"] // 2
+            half_li = t["rail_li1_width"] // 2
+            cell.add("met1", 0, centre - half_m1, width, centre + half_m1, net)
+            cell.add("li1", 0, centre - half_li, width, centre + half_li, net)
+            size = self.r("mcon_size")
+            for column in range(width // self.site):
+                mid = column * self.site + self.half
+                cell.add("mcon", mid - size // 2, centre - size // 2, mid + size // 2, centre + size // 2, net)
+
+    def draw_chain(self, chain: dict, where: str):
+        cell, t = self.cell, self.template
+        row = chain.get("row")
+        if row not in ("n", "p"):
+            raise DescriptionError(f"{where}: row must be 'n' or 'p'")
+        items = chain.get("items", [])
+        if len(items) < 3 or len(items) % 2 == 0:
+            raise DescriptionError(f"{where}: items must alternate net, device, net, ... ending on a net")
+        first = chain.get("first")
+        if not isinstance(first, int):
+            raise DescriptionError(f"{where}: 'first' must be the first contact's column in half sites")
+
+        # devices and width
+        widths = set()
+        hvt = set()
+        for position in range(1, len(items), 2):
+            name = items[position]
+            if name == "-":
+                continue
+            base = name.split(".")[0]
+            if base not in self.circuit.devices:
+                raise DescriptionError(f"{where}: {base} is not in the schematic of {self.name}")
+            device = self.circuit.devices[base]
+            if device.kind != ("nfet" if row == "n" else "pfet"):
+                raise DescriptionError(f"{where}: {name} is a {device.kind} in the {row} row")
+            left, right = items[position - 1].lstrip("~"), items[position + 1].lstrip("~")
+            if {left, right} != {device.drain, device.source}:
+                raise DescriptionError(
+                    f"{where}: {name} joins {device.drain} and {device.source}, not {left} and {right}")
+            fingers = self.fingers.get(base, 1)
+            if device.w % fingers or (device.w // fingers) % self.rules.grid:
+                raise DescriptionError(f"{where}: W of {base} does not split into {fingers} fingers on the grid")
+            widths.add(device.w // fingers)
+            hvt.add("hvt" in device.model)
+        if len(widths) != 1:
+            raise DescriptionError(f"{where}: devices of one chain must share W, found {sorted(widths)}")
+        if len(hvt) != 1:
+            raise DescriptionError(f"{where}: hvt and standard devices share one chain")
+        w = widths.pop()
+        if row == "n":
+            bottom, top = t["ndiff_bottom"], t["ndiff_bottom"] + w
+        else:
+            bottom, top = t["pdiff_top"] - w, t["pdiff_top"]
+
+        licon = self.r("licon_size")
+        end = licon // 2 + self.r("diff_enclose_licon")
+        x_first = first * self.half
+        x_last = (first + len(items) - 1) * self.half
+        diff_net = None
+        cell.add("diff", x_first - end, bottom, x_last + end, top, diff_net)
+        self.diffs = getattr(self, "diffs", [])
+        self.diffs.append((row, x_first - end, bottom, x_last + end, top, bool(hvt.pop())))
+
+        # contacts, strips of li1 over them
+        enclose = self.r("diff_enclose_licon_end")
+        space = self.r("licon_space")
+        usable = top - bottom - 2 * enclose
+        count = max(1, (usable + space) // (licon + space))
+        stack = count * licon + (count - 1) * space
+        li_end = self.r("li_enclose_licon")
+
+        # keep contacts near the rails, leaving the middle to gate contacts
+        rail_clear = t["rail_li1_width"] // 2 + self.r("li_space") + li_end
+        if row == "n":
+            base = max(bottom + enclose, rail_clear)
+        else:
+            base = min(top - enclose, t["height"] - rail_clear) - stack
+        if base < bottom + enclose or base + stack > top - enclose:
+            raise DescriptionError(f"{where}: W = {w / 1000:g} um leaves no room for contacts")
+        for position in range(0, len(items), 2):
+            net = items[position]
+            if net.startswith("~"):
+                continue
+            x = (first + position) * self.half
+            for index in range(count):
+                y0 = base + index * (licon + space)
+                cell.add("licon", x - licon // 2, y0, x + licon // 2, y0 + licon, net)
+            y0, y1 = base - li_end, base + stack + li_end
+            if net == "VGND" and row == "n":
+                y0 = 0
+            if net == "VPWR" and row == "p":
+                y1 = t["height"]
+            cell.add("li1", x - licon // 2, y0, x + licon // 2, y1, net)
+
+        # gate columns
+        for position in range(1, len(items), 2):
+            name = items[position]
+            if name == "-":
+                continue
+            device = self.circuit.devices[name.split(".")[0]]
+            x = (first + position) * self.half
+            if name in self.placed:
+                raise DescriptionError(f"{where}: {name} is placed twice")
+            self.placed[name] = {"x": x, "bottom": bottom, "top": top, "row": row,
+                                 "l": device.l, "net": device.gate}
+
+    def draw_gate(self, gate: dict, where: str):
+        cell = self.cell
+        names = gate.get("devices", [])
+        if not names:
+            raise DescriptionError(f"{where}: no devices")
+        places = []
+        for name in names:
+            if name not in self.placed:
+                raise DescriptionError(f"{where}: {name} is not placed in a chain")
+            places.append(self.placed[name])
+        nets = {place["net"] for place in places}
+        if len(nets) != 1:
+            raise DescriptionError(f"{where}: joined gates must share one net")
+        net = nets.pop()
+        xs = sorted({place["x"] for place in places})
+        x = xs[0]
+        y = self.y(gate.get("y"), f"{where}.y")
+        shift = self.x(gate.get("x", 0), f"{where}.x")
+        licon = self.r("licon_size")
+        side = self.r("poly_enclose_licon")
+        end = self.r("poly_enclose_licon_end")
+        cx = x + shift
+
+        # licon, poly pad, li1 pad and npc
+        cell.add("licon", cx - licon // 2, y - licon // 2, cx + licon // 2, y + licon // 2, net)
+        px0 = min(cx - licon // 2 - side, xs[0] - max(p["l"] for p in places) // 2)
+        px1 = max(cx + licon // 2 + side, xs[-1] + max(p["l"] for p in places) // 2)
+        cell.add("poly", px0, y - licon // 2 - end, px1, y + licon // 2 + end, net)
+        li_end = self.r("li_enclose_licon")
+        cell.add("li1", cx - licon // 2, y - licon // 2 - li_end, cx + licon // 2, y + licon // 2 + li_end, net)
+        npc = self.r("npc_enclose_polylicon")
+        self.npc = getattr(self, "npc", [])
+        self.npc.append((cx - licon // 2 - npc, y - licon // 2 - npc, cx + licon // 2 + npc, y + licon // 2 + npc))
+
+        # gate strips from each diffusion to the pad
+        endcap = self.r("poly_endcap")
+        for place in places:
+            half = place["l"] // 2
+            y0 = min(place["bottom"] - endcap, y - licon // 2 - end)
+            y1 = max(place["top"] + endcap, y + licon // 2 + end)
+            cell.add("poly", place["x"] - half, y0, place["x"] + half, y1, net)
+            place["contacted"] = True
+
+    def draw_wire(self, wire: dict, where: str):
+        layer = wire.get("layer")
+        if layer not in ("li1", "met1"):
+            raise DescriptionError(f"{where}: wires are li1 or met1, not {layer!r}")
+        net = wire.get("net")
+        if not net:
+            raise DescriptionError(f"{where}: no net")
+        default = self.r("li_width") if layer == "li1" else self.r("m1_width")
+        width = self.y(wire["width"], f"{where}.width") if "width" in wire else default
+        points = [(self.x(p[0], where), self.y(p[1], where)) for p in wire.get("points", [])]
+        if len(points) < 2:
+            raise DescriptionError(f"{where}: a wire needs two points")
+        half = width // 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise DescriptionError(f"{where}: segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+            self.cell.add(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half,
+                          max(ya, yb) + half, net)
+
+    def draw_via(self, via: dict, where: str):
+        net = via.get("net")
+        point = via.get("at")
+        if not net or not point:
+            raise DescriptionError(f"{where}: needs net and at")
+        x, y = self.x(point[0], where), self.y(point[1], where)
+        size = self.r("mcon_size")
+        side = self.r("m1_enclose_mcon")
+        end = self.r("m1_enclose_mcon_end")
+        h = size // 2
+        self.cell.add("mcon", x - h, y - h, x + h, y + h, net)
+        self.cell.add("li1", x - h, y - h, x + h, y + h, net)
+        if via.get("along", "y") == "y":
+            self.cell.add("met1", x - h - side, y - h - end, x + h + side, y + h + end, net)
+        else:
+            self.cell.add("met1", x - h - end, y - h - side, x + h + end, y + h + side, net)
+
+    def draw_implants(self):
+        cell, t = self.cell, self.template
+        width = cell.width
+        cell.add("nsdm", 0, t["nsdm_bottom"], width, t["nsdm_top"])
+        cell.add("psdm", 0, t["psdm_bottom"], width, t["psdm_top"])
+
+        # hvtp over each hvt chain, reaching the cell edge when near it
+        margin = self.r("hvtp_enclose_gate")
+        space = self.r("hvtp_space")
+        for row, x0, y0, x1, y1, hvt in getattr(self, "diffs", []):
+            if row != "p" or not hvt:
+                continue
+            left, right = x0 - margin, x1 + margin
+            if left < space:
+                left = 0
+            if width - right < space:
+                right = width
+            cell.add("hvtp", left, t["hvtp_bottom"], right, t["hvtp_top"])
+
+        # npc as one band across the cell, so no two pads leave a gap under npc.2
+        boxes = getattr(self, "npc", [])
+        if boxes:
+            y0 = min(box[1] for box in boxes)
+            y1 = max(box[3] for box in boxes)
+            gap = max(self.r("npc_gate_space"), self.r("difflicon_npc_space"))
+            for row, dx0, dy0, dx1, dy1, _ in getattr(self, "diffs", []):
+                if dy0 - gap < y1 and y0 < dy1 + gap:
+                    raise DescriptionError(
+                        f"{self.path}: npc band {y0 / 1000:g} to {y1 / 1000:g} um comes within "
+                        f"{gap / 1000:g} um of the {row} diffusion at x {dx0 / 1000:g} um")
+            cell.add("npc", 0, y0, width, y1)
+
+    def draw_labels(self):
+        cell, t = self.cell, self.template
+        width, height = cell.width, cell.height
+        ports = self.circuit.ports
+        pins = {pin.get("name"): pin for pin in self.data.get("pin", [])}
+        for name in ports:
+            if name in POWER:
+                continue
+            if name not in pins:
+                raise DescriptionError(f"{self.path}: port {name} has no [[pin]]")
+        for name, pin in pins.items():
+            if name not in ports:
+                raise DescriptionError(f"{self.path}: pin {name} is not a port of the schematic")
+            where = f"{self.path}: pin {name}"
+            x, y = self.x(pin["at"][0], where), self.y(pin["at"][1], where)
+            layer = self.template.word("pin_layer")
+            shapes = [r for r in cell.on(layer) if r.net == name and r.contains(x, y)]
+            if not shapes:
+                raise DescriptionError(f"{where}: no {layer} of net {name} at ({x / 1000:g}, {y / 1000:g})")
+            shape = shapes[0]
+            cell.add(f"{layer}_pin", shape.x0, shape.y0, shape.x1, shape.y1)
+            cell.label(f"{layer}_label", x, y, name, pin=True)
+            cell.ports.append(Port(name, pin.get("direction", "input")))
+        for label in self.data.get("label", []):
+            where = f"{self.path}: label {label.get('name')}"
+            x, y = self.x(label["at"][0], where), self.y(label["at"][1], where)
+            layer = label.get("layer", "li1")
+            if not [r for r in cell.on(layer) if r.net == label["name"] and r.contains(x, y)]:
+                raise DescriptionError(f"{where}: no {layer} of that net there")
+            cell.label(f"{layer}_label", x, y, label["name"])
+
+        # supplies as in the kit's cells
+        mid = self.half
+        for net, centre in (("VGND", 0), ("VPWR", height)):
+            half = t["rail_met1_width"] // 2
+            cell.add("met1_pin", 0, centre - half, width, centre + half)
+            cell.label("met1_label", mid, centre, net, pin=True)
+            cell.ports.append(Port(net, "inout", POWER[net][0]))
+        cell.label("nwell_label", mid, height, "VPB", pin=True)
+        cell.add("nwell_pin", mid - 85, height - 85, mid + 85, height + 85)
+        cell.ports.append(Port("VPB", "inout", "power"))
+        cell.label("pwell_label", mid, 0, "VNB", pin=True)
+        cell.add("pwell_pin", mid - 85, -85, mid + 85, 85)
+        cell.ports.append(Port("VNB", "inout", "ground"))
+        order = {name: index for index, name in enumerate(ports)}
+        cell.ports.sort(key=lambda port: order.get(port.name, len(order)))
+
+
+def generate(description: str | Path, rules: RuleTable | None = None) -> Cell:
+    rules = rules or RuleTable()
+    try:
+        return Generator(description, rules).build()
+    except (RuleError, GeometryError) as error:
+        raise DescriptionError(f"{description}: {error}") from None

@@ -1,0 +1,197 @@
+# Rule table reader
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "rules" / "sky130.toml"
+
+
+class RuleError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: tuple[int, int]
+    magic: str
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    vt: str
+    w_min: int
+    w_below: int | None
+    w_max: int | None
+    l_min: int
+    l_max: int | None
+    l_below: int | None
+    magic: str
+
+
+def to_nm(value, where: str, grid: int) -> int:
+    """Convert a value in um to integer nm on the manufacturing grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"{where}: expected a number in um, found {value!r}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6:
+        raise RuleError(f"{where}: {value} um is not a whole number of nm")
+    if nm % grid:
+        raise RuleError(f"{where}: {value} um is off the {grid} nm grid")
+    return nm
+
+
+class Template:
+    """Row template values, in nm, with the names of the table."""
+
+    def __init__(self, name: str, values: dict, grid: int, where: str):
+        self.name = name
+        self.text: dict[str, str] = {}
+        self.nm: dict[str, int] = {}
+        for key, value in values.items():
+            if isinstance(value, str):
+                self.text[key] = value
+            else:
+                self.nm[key] = to_nm(value, f"{where}.{key}", grid)
+
+    def __getitem__(self, key: str) -> int:
+        if key not in self.nm:
+            raise RuleError(f"template {self.name}: no value '{key}'")
+        return self.nm[key]
+
+    def word(self, key: str) -> str:
+        if key not in self.text:
+            raise RuleError(f"template {self.name}: no text value '{key}'")
+        return self.text[key]
+
+
+class RuleTable:
+    def __init__(self, path: str | Path = DEFAULT_TABLE):
+        self.path = Path(path)
+        try:
+            with open(self.path, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise RuleError(f"{self.path}: rule table not found") from None
+        except tomllib.TOMLDecodeError as error:
+            raise RuleError(f"{self.path}: not valid TOML ({error})") from None
+        self.data = data
+
+        # grid
+        if "grid" not in data:
+            raise RuleError(f"{self.path}: no 'grid'")
+        self.grid = round(data["grid"] * 1000)
+        if self.grid <= 0 or abs(self.grid - data["grid"] * 1000) > 1e-6:
+            raise RuleError(f"{self.path}: grid {data['grid']} is not a whole number of nm")
+
+        # layers
+        self.layers: dict[str, Layer] = {}
+        for name, entry in data.get("layer", {}).items():
+            where = f"{self.path}: layer.{name}"
+            gds = entry.get("gds")
+            if (not isinstance(gds, list) or len(gds) != 2
+                    or not all(isinstance(n, int) and 0 <= n < 65536 for n in gds)):
+                raise RuleError(f"{where}.gds: expected [layer, datatype], found {gds!r}")
+            self.layers[name] = Layer(name, (gds[0], gds[1]), str(entry.get("magic", "")))
+        if not self.layers:
+            raise RuleError(f"{self.path}: no [layer.*] entries")
+
+        # rules
+        self.rules: dict[str, int] = {}
+        self.kit_names: dict[str, str] = {}
+        for name, entry in data.get("rule", {}).items():
+            where = f"{self.path}: rule.{name}"
+            if not isinstance(entry, dict) or "value" not in entry:
+                raise RuleError(f"{where}: no value")
+            if "kit" not in entry:
+                raise RuleError(f"{where}: no kit rule name")
+            if name.endswith("_area"):
+                # areas are in um2 and need not sit on the grid
+                value = entry["value"]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                    raise RuleError(f"{where}.value: expected an area in um2, found {value!r}")
+                self.rules[name] = round(value * 1e6)
+            else:
+                self.rules[name] = to_nm(entry["value"], f"{where}.value", self.grid)
+            self.kit_names[name] = entry["kit"]
+
+        # devices
+        self.devices: list[Device] = []
+        for index, entry in enumerate(data.get("device", [])):
+            where = f"{self.path}: device[{index}]"
+            try:
+                self.devices.append(Device(
+                    name=entry["name"], kind=entry["kind"], vt=entry["vt"],
+                    w_min=to_nm(entry["w_min"], f"{where}.w_min", self.grid),
+                    w_below=(to_nm(entry["w_below"], f"{where}.w_below", self.grid)
+                             if "w_below" in entry else None),
+                    w_max=(to_nm(entry["w_max"], f"{where}.w_max", self.grid)
+                           if "w_max" in entry else None),
+                    l_min=to_nm(entry["l_min"], f"{where}.l_min", self.grid),
+                    l_max=(to_nm(entry["l_max"], f"{where}.l_max", self.grid)
+                           if "l_max" in entry else None),
+                    l_below=(to_nm(entry["l_below"], f"{where}.l_below", self.grid)
+                             if "l_below" in entry else None),
+                    magic=entry.get("magic", "")))
+            except KeyError as missing:
+                raise RuleError(f"{where}: no {missing}") from None
+            device = self.devices[-1]
+            if device.w_max is None and device.w_below is None:
+                raise RuleError(f"{where}: needs w_max or w_below")
+            if device.l_max is None and device.l_below is None:
+                raise RuleError(f"{where}: needs l_max or l_below")
+
+        # templates
+        self.templates: dict[str, Template] = {}
+        for name, entry in data.get("template", {}).items():
+            self.templates[name] = Template(name, entry, self.grid, f"{self.path}: template.{name}")
+
+    def rule(self, name: str) -> int:
+        if name not in self.rules:
+            raise RuleError(f"{self.path}: no rule '{name}'")
+        return self.rules[name]
+
+    def layer(self, name: str) -> Layer:
+        if name not in self.layers:
+            raise RuleError(f"{self.path}: unknown layer '{name}'")
+        return self.layers[name]
+
+    def layer_by_gds(self, gds: tuple[int, int]) -> Layer | None:
+        for layer in self.layers.values():
+            if layer.gds == gds:
+                return layer
+        return None
+
+    def template(self, name: str) -> Template:
+        if name not in self.templates:
+            raise RuleError(f"{self.path}: no template '{name}'")
+        return self.templates[name]
+
+    def device(self, name: str) -> Device:
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise RuleError(f"{self.path}: unknown device '{name}'")
+
+    def device_name(self, kind: str, vt: str, w: int, l: int) -> str:
+        """The kit's name for a device of this kind, threshold and size (DR6)."""
+        for device in self.devices:
+            if device.kind != kind or device.vt != vt:
+                continue
+            if w < device.w_min or l < device.l_min:
+                continue
+            if device.l_max is not None and l > device.l_max:
+                continue
+            if device.l_below is not None and l >= device.l_below:
+                continue
+            if device.w_below is not None and w >= device.w_below:
+                continue
+            if device.w_max is not None and w > device.w_max:
+                continue
+            return device.name
+        raise RuleError(f"no kit device for {kind} {vt} w={w / 1000:g} l={l / 1000:g}")
