@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .geometry import Cell, GeometryError, Port
 from .rules import RuleError, RuleTable
-from .spice import read_subcircuit
+from .spice import SpiceError, read_subcircuit
 
 
 class DescriptionError(ValueError):
@@ -144,6 +144,8 @@ class Generator:
                 raise DescriptionError(f"{where}: W of {base} does not split into {fingers} fingers on the grid")
             widths.add(device.w // fingers)
             hvt.add("hvt" in device.model)
+        if not widths:
+            raise DescriptionError(f"{where}: a chain needs at least one device")
         if len(widths) != 1:
             raise DescriptionError(f"{where}: devices of one chain must share W, found {sorted(widths)}")
         if len(hvt) != 1:
@@ -369,5 +371,5 @@ def generate(description: str | Path, rules: RuleTable | None = None) -> Cell:
     rules = rules or RuleTable()
     try:
         return Generator(description, rules).build()
-    except (RuleError, GeometryError) as error:
+    except (RuleError, GeometryError, SpiceError) as error:
         raise DescriptionError(f"{description}: {error}") from None

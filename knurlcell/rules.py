@@ -85,6 +85,8 @@ class RuleTable:
         # grid
         if "grid" not in data:
             raise RuleError(f"{self.path}: no 'grid'")
+        if isinstance(data["grid"], bool) or not isinstance(data["grid"], (int, float)):
+            raise RuleError(f"{self.path}: grid {data['grid']!r} is not a number in um")
         self.grid = round(data["grid"] * 1000)
         if self.grid <= 0 or abs(self.grid - data["grid"] * 1000) > 1e-6:
             raise RuleError(f"{self.path}: grid {data['grid']} is not a whole number of nm")
@@ -93,9 +95,12 @@ class RuleTable:
         self.layers: dict[str, Layer] = {}
         for name, entry in data.get("layer", {}).items():
             where = f"{self.path}: layer.{name}"
+            if not isinstance(entry, dict):
+                raise RuleError(f"{where}: expected a table with gds and magic, found {entry!r}")
             gds = entry.get("gds")
             if (not isinstance(gds, list) or len(gds) != 2
-                    or not all(isinstance(n, int) and 0 <= n < 65536 for n in gds)):
+                    or not all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 65536
+                               for n in gds)):
                 raise RuleError(f"{where}.gds: expected [layer, datatype], found {gds!r}")
             self.layers[name] = Layer(name, (gds[0], gds[1]), str(entry.get("magic", "")))
         if not self.layers:

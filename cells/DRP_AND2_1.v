@@ -1,0 +1,29 @@
+// DRP_AND2_1 function
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module DRP_AND2_1 (
+    input  wire A_T,
+    input  wire A_F,
+    input  wire B_T,
+    input  wire B_F,
+    input  wire CLK,
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR,
+`endif
+    output wire Y_T,
+    output wire Y_F
+);
+
+    // B_F discharges the false rail only through the A_T device, so with A in
+    // the spacer Y_F stays low, while A_F alone raises Y_F whatever B is.
+    assign Y_T = CLK & A_T & B_T;
+    assign Y_F = CLK & (A_F | (A_T & B_F));
+
+endmodule
+
+`default_nettype wire

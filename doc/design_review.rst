@@ -1,0 +1,53 @@
+Design review table
+===================
+
+The plan was reviewed for ten design findings, DR1 to DR10. Each row below names the test or the sign-off run that shows its fix holds in this repository, or the part of the plan that has still to bring it. A row is only marked as shown where the named test or run passes on every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - ID
+     - Finding
+     - Where the fix is shown
+   * - DR1
+     - Sum stage reads a carry two phases old
+     - Not built yet. The block generator, with its check that every DRP input comes from the same phase or the one before, comes with the routed block; the full-ripple vectors come with the adder. Both stand in ``signoff/pending`` (``drp272:routed``, ``knurlcell:adder:vectors``).
+   * - DR2
+     - One Verilog file for two libraries' delays
+     - Partly shown. ``cells/DRP_AND2_1.v`` holds the function only, with no specify block, and ``signoff/drp272.toml`` names it for the logic check. The per-library models ``verilog/LIBRARY/CELL.v`` come with the characteriser (``drp272:liberty`` in ``signoff/pending``).
+   * - DR3
+     - Equal-length balance cannot be held by longest path
+     - Partly shown. The generator labels DYN_T, DYN_F, STK and FOOT in the top cell, which ``tests/test_generator.py`` checks in the written GDS. The matching-edge solve belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1`` in ``signoff/pending``).
+   * - DR4
+     - The keeper fault cannot fail the keeper bench as first written
+     - Partly shown. The dynamic nodes are labelled (see DR3). The keeper bench and the fault that lengthens the keeper's L are not built (``drp272:spec:and2_keeper``, ``knurlcell:fault:and2_keeper_length``).
+   * - DR5
+     - .mag device types lose hvt, 0.36 um devices and areaid.sc
+     - Shown by ``tests/test_mag_roundtrip.py``: the .mag writer uses scnfet, scpfet and scpfethvt; Magic's GDS of the .mag equals the core's GDS on diff, tap, poly, licon, li1, mcon, met1, nwell, hvtp, nsdm, psdm, npc and areaid.sc; and netgen matches Magic's extraction of the .mag with the schematic, keepers and cross-coupled devices as pfet_01v8_hvt.
+   * - DR6
+     - Devices under 0.42 um are special_nfet_01v8
+     - Shown by ``tests/test_rules.py``: ``RuleTable.device_name`` maps W and L to the kit's name on both sides of every bound (0.42 and 0.415 um, 0.36 and 0.355 um, the L bounds of the special devices). DRP_AND2_1 uses no device under 0.42 um, and signoff's lvs checks its device kinds.
+   * - DR7
+     - Input-during-evaluate arcs are never re-simulated
+     - Partly shown. ``signoff/drp272.toml`` gives ``legal = "!(A_T & A_F) & !(B_T & B_F)"``, which admits the spacer. The arcs themselves come with the characteriser (``drp272:arcs``).
+   * - DR8
+     - CI exceeds 60 minutes on a 2-core machine
+     - The time of ``.ci/run`` on this machine and under ``taskset -c 0,1`` is in the README, with the run that made it. It is measured again each time the cell count grows.
+   * - DR9
+     - The balance report's rerun cannot reproduce a small spread
+     - Not built yet (``knurlcell:balance_report``).
+   * - DR10
+     - Independent stretch placement breaks spacing and rounds into rules
+     - Not built yet; it belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1``).
+
+Cases from the second review
+----------------------------
+
+Two more cases were raised by reading the plan and the specification. Nothing was simulated for them, because neither part exists yet. Both hold for the plan as written, so each is kept as a rule for the part that will bring it and as a row of ``signoff/pending``.
+
+Register balance
+   The plan holds DRP_DFF_1 to the balance of the central cells (3% in output capacitance and 2% in evaluate delay, at tt and ss), yet the retargeter pairs only Y_T/Y_F, DYN_T/DYN_F and the stack nodes, and no locked row measures Q_T against Q_F. A register whose Q_F carried 10% more capacitance than Q_T would pass every check. When DRP_DFF_1 is built, Q_T/Q_F and the nets behind them join the retargeter's pairs, and a project test measures both mismatches at both corners against 3% and 2%, with any miss listed in ``signoff/pending``. Row: ``knurlcell:dff:balance``.
+
+Keeper droop with two early inputs
+   The keeper bench as planned raises one input, which charges one discharged stack node from the dynamic node. In a three-input stack such as DRP_XOR3_1's, two inputs can rise early while the third waits for the carry, so two stack nodes share the dynamic node's charge. With a 3 fF dynamic node and two 0.4 fF stack nodes charged to about 1.1 V, the drop doubles from about 8% to about 16% of vdd, past the 10% limit. The keeper benches will therefore take droop_pct as the worst over every legal partial set of inputs that leaves both outputs low, with those inputs rising together and every stack node discharged first. Row: ``knurlcell:keeper:partial_sets``.

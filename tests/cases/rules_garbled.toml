@@ -1,0 +1,6 @@
+# Garbled rule table
+
+grid = 0.005
+
+[layer.diff
+gds = [65, 20]

@@ -1,0 +1,6 @@
+# Layer without gds
+
+grid = 0.005
+
+[layer.nwell]
+magic = "nwell"

@@ -1,0 +1,6 @@
+# Negative datatype
+
+grid = 0.005
+
+[layer.nwell]
+gds = [64, -1]

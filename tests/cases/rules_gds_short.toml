@@ -1,0 +1,6 @@
+# Layer without a datatype
+
+grid = 0.005
+
+[layer.nwell]
+gds = [64]

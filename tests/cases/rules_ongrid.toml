@@ -1,0 +1,10 @@
+# Rule value on the grid
+
+grid = 0.005
+
+[layer.diff]
+gds = [65, 20]
+
+[rule.diff_space]
+kit = "difftap.3"
+value = 0.27
