@@ -25,7 +25,11 @@ The current state of drp272 is `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, ori
 
 | Cell | Function | Ports | drp272 size |
 |---|---|---|---|
-| DRP_AND2_1 | Y = A & B, evaluated while CLK is high | A_T A_F B_T B_F CLK Y_T Y_F, VPWR VGND VPB VNB | 6.44 x 2.72 um (14 unithd sites, 17.52 um2) |
+| DRP_AND2_1 | Y_T = CLK & A_T & B_T, Y_F = CLK & (A_F \| A_T & B_F) | A_T A_F B_T B_F CLK Y_T Y_F, VPWR VGND VPB VNB | 6.44 x 2.72 um (14 unithd sites), 17.517 um2 |
+
+The area is signoff's `DRP_AND2_1.area_um2` from `signoff run signoff/drp272.toml` at commit fc64d7a. For comparison, sky130_fd_sc_hd__and2_1 is 1.84 x 2.72 um (5.005 um2), so one dual-rail AND2 costs 3.5 static AND2 cells. At schematic level, with 5 fF on each output, the worst CLK-to-output rise is 241.5 ps for Y_T and 247.4 ps for Y_F at tt, and 454.6 ps and 467.2 ps at ss (`python3 benches/DRP_AND2_1_sizing.py`). That is a 2.40% and 2.74% mismatch, above the 2% that the locked and2_delay_balance row allows, because DYN_F carries two drains and DYN_T one; `signoff/pending` carries it until the balance bench runs on the extracted netlist.
+
+In the spacer an input pair is low on both rails. A in the spacer holds both outputs low, and so does B in the spacer while A = 1; A = 0 alone raises Y_F, which is the early evaluation that Y_F's function states.
 
 Every cell has three hand-written sources in `cells/`: the schematic `CELL.spice`, written apart from any layout; the function `CELL.v`, with no delays; and the placement description `CELL.toml`. The description lists the diffusion chains of the n and p rows by the schematic's device names, the height of each gate contact, and the li1 and met1 wires on a grid of half sites. The generator takes sizes from the schematic and every spacing from `rules/sky130.toml`.
 
@@ -56,5 +60,12 @@ In drp272 the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 serves as the tap until the p
 ## Tests
 
 `make test` runs the unit tests of the rule table, the geometry core and the generator, the .mag round trip (Magic reads the core's .mag and writes GDS, KLayout compares every drawn layer with the core's GDS, and netgen matches Magic's extraction of the .mag against the schematic), and then `signoff run` on each configuration. The sizing testbench of DRP_AND2_1 is `benches/DRP_AND2_1_sizing.py`; `benches/DRP_AND2_1_sizing.md` gives its figures and the command that made them.
+
+## CI time
+
+| Run | Machine | Wall time |
+|---|---|---|
+| `bash .ci/run` on a clean clone of fc64d7a, empty HOME | 8 cores | 18 s |
+| the same under `taskset -c 0,1` | 2 cores | 20 s (27.6 s of CPU, under 0.5 core-minutes of the 100 allowed) |
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.
