@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed for ten design findings, DR1 to DR10. Each row below names the test or the sign-off run that shows its fix holds in this repository, or the part of the plan that has still to bring it. A row is only marked as shown where the named test or run passes on every CI run.
+The design review of the plan lists ten findings, DR1 to DR10. Each row below names the test or the sign-off run that shows its fix holds in this repository, or the part of the plan that has still to bring it. A row is marked as shown only where the named test or run passes on every CI run.
 
 .. list-table::
    :header-rows: 1

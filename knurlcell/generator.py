@@ -52,6 +52,8 @@ class Generator:
         self.cell = Cell(self.name, rules, head["template"],
                          width=head["sites"] * self.site, height=self.template["height"])
         self.placed: dict[str, dict] = {}
+        self.diffs: list[tuple] = []
+        self.npc: list[tuple[int, int, int, int]] = []
 
     # coordinates
     def x(self, column, where: str) -> int:
@@ -160,9 +162,7 @@ class Generator:
         end = licon // 2 + self.r("diff_enclose_licon")
         x_first = first * self.half
         x_last = (first + len(items) - 1) * self.half
-        diff_net = None
-        cell.add("diff", x_first - end, bottom, x_last + end, top, diff_net)
-        self.diffs = getattr(self, "diffs", [])
+        cell.add("diff", x_first - end, bottom, x_last + end, top)
         self.diffs.append((row, x_first - end, bottom, x_last + end, top, bool(hvt.pop())))
 
         # contacts, strips of li1 over them
@@ -239,7 +239,6 @@ class Generator:
         li_end = self.r("li_enclose_licon")
         cell.add("li1", cx - licon // 2, y - licon // 2 - li_end, cx + licon // 2, y + licon // 2 + li_end, net)
         npc = self.r("npc_enclose_polylicon")
-        self.npc = getattr(self, "npc", [])
         self.npc.append((cx - licon // 2 - npc, y - licon // 2 - npc, cx + licon // 2 + npc, y + licon // 2 + npc))
 
         # gate strips from each diffusion to the pad
@@ -296,7 +295,7 @@ class Generator:
         # hvtp over each hvt chain, reaching the cell edge when near it
         margin = self.r("hvtp_enclose_gate")
         space = self.r("hvtp_space")
-        for row, x0, y0, x1, y1, hvt in getattr(self, "diffs", []):
+        for row, x0, y0, x1, y1, hvt in self.diffs:
             if row != "p" or not hvt:
                 continue
             left, right = x0 - margin, x1 + margin
@@ -307,12 +306,12 @@ class Generator:
             cell.add("hvtp", left, t["hvtp_bottom"], right, t["hvtp_top"])
 
         # npc as one band across the cell, so no two pads leave a gap under npc.2
-        boxes = getattr(self, "npc", [])
+        boxes = self.npc
         if boxes:
             y0 = min(box[1] for box in boxes)
             y1 = max(box[3] for box in boxes)
             gap = max(self.r("npc_gate_space"), self.r("difflicon_npc_space"))
-            for row, dx0, dy0, dx1, dy1, _ in getattr(self, "diffs", []):
+            for row, dx0, dy0, dx1, dy1, _ in self.diffs:
                 if dy0 - gap < y1 and y0 < dy1 + gap:
                     raise DescriptionError(
                         f"{self.path}: npc band {y0 / 1000:g} to {y1 / 1000:g} um comes within "
