@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import itertools
+import math
 import os
 import re
 import shutil
@@ -41,6 +42,8 @@ SWEEP_KEEPER_L = [150, 180]
 VECTOR_KEYS = ["in_a_t", "in_a_f", "in_b_t", "in_b_f",
                "pre_y_t", "pre_y_f", "pre_dyn_t", "pre_dyn_f",
                "ev_y_t", "ev_y_f", "ev_dyn_t", "ev_dyn_f"]
+LOW_LIMIT_PCT = 10.0
+HIGH_LIMIT_PCT = 90.0
 HOLD_LIMIT_PCT = 10.0
 PHASE_NS = 1.0
 
@@ -246,7 +249,7 @@ def number(table, key, problems):
     except (TypeError, ValueError):
         problems.append(f"{key} missing")
         return None
-    if value != value:
+    if not math.isfinite(value):
         problems.append(f"{key} not a number")
         return None
     return value
@@ -282,11 +285,7 @@ def judge(corner, vectors, hold, vdd_text, complete, errors, return_code):
     if not complete:
         general.append("bench did not complete")
     general += [f"ngspice: {text}" for text in errors[:3]]
-    try:
-        vdd = float(vdd_text)
-    except (TypeError, ValueError):
-        general.append("vdd missing")
-        vdd = None
+    vdd = number({"vdd": vdd_text}, "vdd", general)
     if vdd is not None and abs(vdd - CORNERS[corner]["vdd"]) > 1e-6:
         general.append(f"vdd {vdd} is not {CORNERS[corner]['vdd']}")
     if general:
@@ -295,8 +294,8 @@ def judge(corner, vectors, hold, vdd_text, complete, errors, return_code):
     if vdd is None:
         return lines, True, summary
 
-    low = 0.1 * vdd
-    high = 0.9 * vdd
+    low = LOW_LIMIT_PCT / 100 * vdd
+    high = HIGH_LIMIT_PCT / 100 * vdd
     seen = set()
     delays = {"t": [], "f": []}
     resets = []
