@@ -65,7 +65,9 @@ In drp272 the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 serves as the tap until the p
 
 | Run | Machine | Wall time |
 |---|---|---|
-| `bash .ci/run` on a clean clone of fc64d7a, empty HOME | 8 cores | 18 s |
-| the same under `taskset -c 0,1` | 2 cores | 20 s (27.6 s of CPU, under 0.5 core-minutes of the 100 allowed) |
+| `bash .ci/run` on a clean clone of b66fb09, empty HOME | 8 cores | 35.5 s |
+| the same under `taskset -c 0,1` | 2 cores | 35.6 s (49 s of CPU, under 1 core-minute of the 100 allowed) |
+
+Most of the time goes to the unit tests (18 s, of which the sizing bench's second simulation and the bench itself take about 12 s) and `signoff run` (about 10 s).
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.
