@@ -10,6 +10,8 @@ from pathlib import Path
 from .gds import write_gds
 from .generator import DescriptionError, generate
 from .lef import write_lef
+from .magic import MagicError, write_mag
+from .picture import write_png
 from .rules import RuleError, RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,11 +32,9 @@ def command_generate(args) -> int:
         start = time.monotonic()
         cell = generate(description, rules)
         write_gds(cell, out / "gds" / f"{cell.name}.gds")
-        from .magic import write_mag
         write_mag(cell, out / "mag" / f"{cell.name}.mag")
         write_lef(cell, out / "lef" / f"{cell.name}.lef")
         if not args.no_png:
-            from .picture import write_png
             write_png(out / "gds" / f"{cell.name}.gds", out / "png" / f"{cell.name}.png")
         print(f"{cell.name}: {cell.width / 1000:g} x {cell.height / 1000:g} um, "
               f"{len(cell.rects)} rectangles, {time.monotonic() - start:.2f} s")
@@ -56,7 +56,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, DescriptionError) as error:
+    except (RuleError, DescriptionError, MagicError) as error:
         print(f"knurlcell: {error}", file=sys.stderr)
         return 1
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import gdstk
 
+from .files import write_whole
 from .geometry import Cell
 
 
@@ -25,10 +26,5 @@ def to_library(cells: list[Cell]) -> gdstk.Library:
 
 
 def write_gds(cell: Cell, path: str | Path) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # Write beside and rename, so a failed run leaves no half file
-    partial = path.with_suffix(path.suffix + ".part")
-    to_library([cell]).write_gds(str(partial))
-    partial.replace(path)
-    return path
+    library = to_library([cell])
+    return write_whole(path, lambda partial: library.write_gds(str(partial)))

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .files import write_whole
 from .geometry import Cell
 
 METALS = ("li1", "met1")
@@ -74,7 +75,5 @@ def lef_text(cell: Cell) -> str:
 
 
 def write_lef(cell: Cell, path: str | Path) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lef_text(cell))
-    return path
+    text = lef_text(cell)
+    return write_whole(path, lambda partial: partial.write_text(text))

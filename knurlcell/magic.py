@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .files import write_whole
 from .geometry import Cell
 
 UNIT = 5                                # nm per .mag unit under magscale 1 2
@@ -222,10 +223,4 @@ def write_mag(cell: Cell, path: str | Path) -> Path:
     if path.stem != cell.name:
         raise MagicError(f"{path}: Magic names a cell after its file, so it must be {cell.name}.mag")
     text = mag_text(cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write beside and rename, so a failed run leaves no half file
-    partial = path.with_suffix(path.suffix + ".part")
-    partial.write_text(text)
-    partial.replace(path)
-    return path
+    return write_whole(path, lambda partial: partial.write_text(text))
