@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 STAMP := build/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install drp272 lef test unit signoff clean
+.PHONY: all install drp272 lef placement test unit signoff clean
 
 all: drp272
 
@@ -23,6 +23,10 @@ drp272: $(STAMP)
 lef: drp272
 	@mkdir -p lef/drp272
 	cp build/drp272/lef/*.lef lef/drp272/
+
+# regenerate the DRP_AND2_1 placement description
+placement:
+	$(PYTHON) scripts/and2_placement.py cells/DRP_AND2_1.toml
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DRP_AND2_1 sizing runner."""
+"""DRP_AND2_1 sizing study."""
 
 import argparse
 import concurrent.futures
@@ -8,553 +8,706 @@ import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "DRP_AND2_1_sizing.sp"
 CELL = ROOT / "cells" / "DRP_AND2_1.spice"
+CANDIDATE_DIR = ROOT / "benches" / "DRP_AND2_1_candidates"
+FUNCTION = ROOT / "cells" / "DRP_AND2_1.v"
 BUILD = ROOT / "build" / "sizing"
 
 CORNERS = {
-    "tt": {"section": "tt", "vdd": 1.80, "temperature": 25},
-    "ss": {"section": "ss", "vdd": 1.60, "temperature": 100},
+    "tt": {"vdd": 1.80, "temperature": 25},
+    "ss": {"vdd": 1.60, "temperature": 100},
 }
 
-NFETS = ["XMNINV_T", "XMNINV_F", "XMNB_T", "XMNA_T", "XMNB_F", "XMNA_F"]
-PRECHARGE = ["XMPPRE_T", "XMPPRE_F"]
-KEEPERS = ["XMPKP_T", "XMPKP_F"]
-FIXED_P = ["XMPXC_T", "XMPXC_F", "XMPINV_T", "XMPINV_F"]
-FOOTER = "XMNFOOT"
+# cycle timing in ns, precharge while CLK is low and evaluate while it is high
+PERIOD = 4.0
+EDGE = 0.05
+INPUT_AT = 0.5
+SPACER_AT = 3.0
+PARTIAL_AT = 0.25
+HOLD = 1000.0
+LOAD_FF = 5.0
 
-# Size bounds in nm, from the layout
-WN_RANGE = (420, 650)
-WPRE_RANGE = (420, 550)
-KEEPER_L_RANGE = (150, 180)
-GRID = 5
+# The 4 us of holds set the run time, so the step limit is 100 ps rather than
+# 20 ps. Delay, energy and droop moved by under 0.1% between the two.
+MAX_STEP = "100p"
+TIMEOUT_S = 900
 
-SWEEP_WN = [420, 520, 650]
-SWEEP_WPRE = [420, 550]
-SWEEP_KEEPER_L = [150, 180]
+# output levels in % of vdd
+LOW_PCT = 10.0
+HIGH_PCT = 90.0
 
-VECTOR_KEYS = ["in_a_t", "in_a_f", "in_b_t", "in_b_f",
-               "pre_y_t", "pre_y_f", "pre_dyn_t", "pre_dyn_f",
-               "ev_y_t", "ev_y_f", "ev_dyn_t", "ev_dyn_f"]
-LOW_LIMIT_PCT = 10.0
-HIGH_LIMIT_PCT = 90.0
-HOLD_LIMIT_PCT = 10.0
-PHASE_NS = 1.0
+# complete vectors as (A, B); cycles 1 to 16 follow every ordered pair once
+VECTORS = [(0, 0), (0, 1), (1, 0), (1, 1)]
+SEQUENCE = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
 
-# Contacted diffusion length for the --diffusion estimate, in um
-DIFFUSION_LENGTH = 0.26
+# partial sets, one pair resolved and the other in the spacer
+PARTIAL = [("A", 1), ("A", 0), ("B", 1), ("B", 0)]
 
+# contacted diffusion length of the schematic estimate, in um
+DIFFUSION = 0.26
 
-def to_nm(text):
-    """Convert a size in um, as written in the schematic, to integer nm."""
-    value = float(text) * 1000.0
-    nm = round(value)
-    if abs(value - nm) > 1e-6:
-        raise ValueError(f"size {text} um is not a whole number of nm")
-    return nm
+END = "study complete"
+RAILS = ("a_t", "a_f", "b_t", "b_f")
+PORTS = ["A_T", "A_F", "B_T", "B_F", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y_T", "Y_F"]
+DYNAMIC = {"DYN_T", "DYN_F"}
+MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
 
 
-def to_um(nm):
-    return f"{nm / 1000:g}"
+# outputs while CLK is high
+def and2(a_t, a_f, b_t, b_f):
+    return a_t & b_t, (a_t | a_f) & (b_t | b_f) & (a_f | b_f)
 
 
-def read_devices(text):
-    """Return {instance: {"w": nm, "l": nm}} for every X line of the schematic."""
-    devices = {}
+def early_false(a_t, a_f, b_t, b_f):
+    return a_t & b_t, a_f | a_t & b_f
+
+
+# "cell" is cells/DRP_AND2_1.spice as it is on disk, the others are fixed netlists
+CANDIDATES = {
+    "shared": {"path": CANDIDATE_DIR / "shared.spice", "function": early_false},
+    "tree": {"path": CANDIDATE_DIR / "tree.spice", "function": and2},
+    "split": {"path": CANDIDATE_DIR / "split.spice", "function": and2},
+    "one_footer": {"path": CANDIDATE_DIR / "one_footer.spice", "function": and2},
+    "split_footer": {"path": CANDIDATE_DIR / "split_footer.spice", "function": and2},
+    "balanced": {"path": CANDIDATE_DIR / "balanced.spice", "function": and2},
+    "no_hold": {"path": CANDIDATE_DIR / "no_hold.spice", "function": and2},
+    "cell": {"path": CELL, "function": and2},
+}
+CHOSEN = "cell"
+
+# swept sizes, their devices and field
+SIZES = {
+    "wpinv": (("XMPINV_T", "XMPINV_F"), "w"),
+    "wpre": (("XMPPRE_T", "XMPPRE_F"), "w"),
+    "lkeep": (("XMPKP_T", "XMPKP_F"), "l"),
+}
+
+# sweep values in um
+SWEEP = {
+    "wpinv": [0.42, 0.84, 1.26],
+    "wpre": [0.42, 0.55],
+    "lkeep": [0.15, 0.18, 0.5, 1.0, 2.0, 8.0],
+}
+
+
+class StudyError(Exception):
+    pass
+
+
+# netlists
+
+def logical_lines(text):
+    lines = []
     for line in text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("X"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def is_device(line):
+    return line[:1] in ("X", "x")
+
+
+def subckt(text):
+    lines = logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise StudyError("the netlist needs exactly one .subckt and one .ends")
+    fields = lines[heads[0]].split()
+    if len(fields) < 2 or fields[1] != "DRP_AND2_1":
+        raise StudyError("the netlist's .subckt is not DRP_AND2_1")
+    ports = fields[2:]
+    if ports != PORTS:
+        raise StudyError("the ports are " + " ".join(ports) + ", not " + " ".join(PORTS))
+    return lines, heads[0], ends[0], ports
+
+
+def check_netlist(text):
+    """Check a candidate netlist and return the sizes of its swept devices."""
+    lines, head, end, _ = subckt(text)
+    if not lines or not lines[0].startswith("*") or lines[0].strip() == "*":
+        raise StudyError("the first line is not a title")
+    for index, line in enumerate(lines):
+        if not line.strip() or line.startswith("*") or index in (head, end):
             continue
-        sizes = {}
-        for field in fields[1:]:
-            match = re.fullmatch(r"([wl])=([0-9.eE+-]+)", field, re.IGNORECASE)
-            if match:
-                sizes[match.group(1).lower()] = to_nm(match.group(2))
-        devices[fields[0].upper()] = sizes
-    return devices
-
-
-def sizes_of(devices):
-    """Reduce the device list to the three free sizes and check every bound."""
-    problems = []
-    for name in NFETS + PRECHARGE + KEEPERS + FIXED_P + [FOOTER]:
-        if name not in devices:
-            problems.append(f"{name} missing")
-    if problems:
-        raise ValueError(", ".join(problems))
-
-    for name, sizes in devices.items():
-        if "w" not in sizes or "l" not in sizes:
-            problems.append(f"{name} has no W or no L")
-    if problems:
-        raise ValueError(", ".join(problems))
-
-    wn = devices[NFETS[0]]["w"]
-    wpre = devices[PRECHARGE[0]]["w"]
-    keeper_l = devices[KEEPERS[0]]["l"]
-    wanted = {name: (wn, 150) for name in NFETS}
-    wanted[FOOTER] = (2 * wn, 150)
-    wanted.update({name: (wpre, 150) for name in PRECHARGE})
-    wanted.update({name: (420, keeper_l) for name in KEEPERS})
-    wanted.update({name: (420, 150) for name in FIXED_P})
-    for name, (width, length) in wanted.items():
-        if (devices[name]["w"], devices[name]["l"]) != (width, length):
-            problems.append(f"{name} is not W={to_um(width)} L={to_um(length)}")
-    extra = sorted(set(devices) - set(wanted))
-    if extra:
-        problems.append("unexpected devices " + " ".join(extra))
-    problems += check_bounds(wn, wpre, keeper_l)
-    if problems:
-        raise ValueError(", ".join(problems))
-    return wn, wpre, keeper_l
-
-
-def check_bounds(wn, wpre, keeper_l):
-    problems = []
-    for label, value, (low, high) in (("Wn", wn, WN_RANGE),
-                                      ("Wpre", wpre, WPRE_RANGE),
-                                      ("keeper L", keeper_l, KEEPER_L_RANGE)):
-        if not low <= value <= high:
-            problems.append(f"{label} {to_um(value)} outside {to_um(low)} to {to_um(high)}")
-        if value % GRID:
-            problems.append(f"{label} {to_um(value)} off the 5 nm grid")
-    return problems
-
-
-def resize(text, wn, wpre, keeper_l):
-    """Rewrite the schematic's W and L fields for one sizing point."""
-    new_sizes = {name: {"w": wn} for name in NFETS}
-    new_sizes[FOOTER] = {"w": 2 * wn}
-    new_sizes.update({name: {"w": wpre} for name in PRECHARGE})
-    new_sizes.update({name: {"l": keeper_l} for name in KEEPERS})
-    lines = []
-    for line in text.splitlines():
+        if not head < index < end:
+            if line.strip().lower() != ".end":
+                raise StudyError(f"{line!r} is outside the .subckt")
+            continue
         fields = line.split()
-        if fields and fields[0].upper() in new_sizes:
-            wanted = new_sizes[fields[0].upper()]
-            for index, field in enumerate(fields):
-                key = field.split("=")[0].lower()
-                if key in wanted:
-                    fields[index] = f"{key}={to_um(wanted[key])}"
-            line = " ".join(fields)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+        if not is_device(line) or len(fields) < 6 or fields[5] not in MODELS:
+            raise StudyError(f"{line!r} is not a device of a known model")
+        field(line, "w")
+        field(line, "l")
+        if re.search(r"\b(ad|as|pd|ps)=", line):
+            raise StudyError(f"{fields[0]} has diffusion parameters, the study adds its own")
+    names = [line.split()[0].upper() for line in lines[head + 1:end] if is_device(line)]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StudyError("repeated device " + " ".join(repeated))
+    return default_sizes(text)
 
 
-def add_diffusion(text):
-    """Give every device unshared contacted source and drain diffusions."""
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].upper().startswith("X"):
-            width = to_nm(re.search(r"\bw=([0-9.]+)", line, re.IGNORECASE).group(1)) / 1000
-            area = width * DIFFUSION_LENGTH
-            perimeter = 2 * (width + DIFFUSION_LENGTH)
-            line += f" ad={area:.4f} as={area:.4f} pd={perimeter:.3f} ps={perimeter:.3f}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def add_equaliser(text, wn):
-    """Mirror XMNA_F's drain on DYN_T with a device that is always off."""
-    device = f"XMNEQ_T DYN_T VGND FOOT VNB sky130_fd_pr__nfet_01v8 w={to_um(wn)} l=0.15\n"
-    head, tail = text.rsplit(".ends", 1)
-    return head + device + ".ends" + tail
-
-
-def variant_text(cell_text, sizes, diffusion, equalise):
-    """Return the schematic for one sizing point and variant."""
-    text = resize(cell_text, *sizes)
-    if equalise:
-        text = add_equaliser(text, sizes[0])
-    if diffusion:
-        text = add_diffusion(text)
-    return text
-
-
-def prepare(folder, corner, cell_text):
-    """Write the run folder: deck, schematic, corner settings and .spiceinit."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    settings = CORNERS[corner]
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise FileNotFoundError(f"no model library at {library}")
-    (folder / "corner.spice").write_text(
-        f"* {corner} corner\n"
-        f".lib \"{library}\" {settings['section']}\n"
-        f".temp {settings['temperature']}\n"
-        f".param vdd={settings['vdd']:.2f}\n")
-    (folder / "cell.spice").write_text(cell_text)
-    (folder / ".spiceinit").write_text(
-        "set ngbehavior=hsa\n"
-        "set ng_nomodcheck\n"
-        "set num_threads=1\n")
-    shutil.copy(DECK, folder / DECK.name)
-
-
-def simulate(folder):
-    """Run ngspice in the folder and return (return code, log text)."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
-    return result.returncode, (folder / "ngspice.log").read_text(errors="replace")
-
-
-def parse(log):
-    """Collect the bench's echo lines into vectors, hold figures and status."""
-    vectors = {}
-    hold = {}
-    vdd = None
-    complete = False
-    errors = []
-    for raw in log.splitlines():
-        line = raw.strip()
-        fields = line.split()
-        if line.lower().startswith("error") or "failed!" in line:
-            errors.append(line)
-        elif fields[:1] == ["vector"] and len(fields) >= 2:
-            entry = vectors.setdefault(fields[1], {})
-            pairs = fields[2:]
-            for key, value in zip(pairs[0::2], pairs[1::2]):
-                entry[key] = value
-            if len(pairs) % 2:
-                entry[pairs[-1]] = None
-        elif fields[:1] == ["hold"] and len(fields) >= 2:
-            pairs = fields[2:]
-            hold[fields[1]] = dict(zip(pairs[0::2], pairs[1::2]))
-            if len(pairs) % 2:
-                hold[fields[1]][pairs[-1]] = None
-        elif fields[:2] == ["levels", "vdd"] and len(fields) == 3:
-            vdd = fields[2]
-        elif line == "bench complete":
-            complete = True
-    return vectors, hold, vdd, complete, errors
-
-
-def number(table, key, problems):
-    """Return table[key] as a float, or record it as missing."""
-    text = table.get(key)
+def read_candidate(topology):
+    path = CANDIDATES[topology]["path"]
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        problems.append(f"{key} missing")
-        return None
-    if not math.isfinite(value):
-        problems.append(f"{key} not a number")
-        return None
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the file: {error.strerror or error}") from None
+    return text, check_netlist(text)
+
+
+def device_map(lines):
+    return {line.split()[0].upper(): line for line in lines if is_device(line)}
+
+
+def field(line, key):
+    match = re.search(rf"\b{key}=([0-9.eE+-]+)(?=\s|$)", line)
+    if not match:
+        raise StudyError(f"{line.split()[0]} has no {key}=")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        value = math.nan
+    if not value > 0:
+        raise StudyError(f"{line.split()[0]} has {key}={match.group(1)}")
     return value
 
 
-def expected_outputs(a_t, a_f, b_t, b_f):
-    """The cell's function during evaluate, as in cells/DRP_AND2_1.v."""
-    return a_t and b_t, a_f or (a_t and b_f)
+def default_sizes(text):
+    _, head, end, _ = subckt(text)
+    devices = device_map(logical_lines(text)[head + 1:end])
+    sizes = {}
+    for name, (pair, key) in SIZES.items():
+        missing = [device for device in pair if device not in devices]
+        if missing:
+            raise StudyError("the netlist has no " + " ".join(missing))
+        values = {field(devices[device], key) for device in pair}
+        if len(values) != 1:
+            raise StudyError(f"{' and '.join(pair)} differ in {key}")
+        sizes[name] = values.pop()
+    return sizes
 
 
-def pair_name(true_rail, false_rail):
-    if true_rail:
-        return "1"
-    if false_rail:
-        return "0"
-    return "S"
+def resize(line, sizes):
+    name = line.split()[0].upper()
+    for size, (pair, key) in SIZES.items():
+        if name in pair and size in sizes:
+            if not re.search(rf"\b{key}=", line):
+                raise StudyError(f"{name} has no {key}=")
+            line = re.sub(rf"\b{key}=[0-9.eE+-]+", f"{key}={sizes[size]:g}", line)
+    return line
 
 
-def keep(summary, key, value, worst):
-    """Store the worse of the summary's figure and a new value."""
-    summary[key] = value if summary[key] is None else worst(summary[key], value)
+def add_diffusion(line):
+    width = field(line, "w")
+    area = width * DIFFUSION
+    perimeter = 2 * DIFFUSION + width
+    return line + f" ad={area:.4f} as={area:.4f} pd={perimeter:.3f} ps={perimeter:.3f}"
 
 
-def judge(corner, vectors, hold, vdd_text, complete, errors, return_code):
-    """Check every figure against its limit; return result lines, failure and a summary."""
-    lines = []
-    failed = False
-    summary = dict.fromkeys(["delay_t", "delay_f", "reset", "low_pct", "high_pct",
-                             "dyn_pct", "droop_pct"])
-    general = []
-    if return_code:
-        general.append(f"ngspice returned {return_code}")
-    if not complete:
-        general.append("bench did not complete")
-    general += [f"ngspice: {text}" for text in errors[:3]]
-    vdd = number({"vdd": vdd_text}, "vdd", general)
-    if vdd is not None and abs(vdd - CORNERS[corner]["vdd"]) > 1e-6:
-        general.append(f"vdd {vdd} is not {CORNERS[corner]['vdd']}")
-    if general:
-        lines.append(f"{corner}  bench  FAIL  " + "; ".join(general))
-        failed = True
-    if vdd is None:
-        return lines, True, summary
-
-    low = LOW_LIMIT_PCT / 100 * vdd
-    high = HIGH_LIMIT_PCT / 100 * vdd
-    seen = set()
-    delays = {"t": [], "f": []}
-    resets = []
-    for index in range(1, 10):
-        table = vectors.get(str(index), {})
-        problems = []
-        values = {key: number(table, key, problems) for key in VECTOR_KEYS}
-        if problems:
-            lines.append(f"{corner}  vector {index}  FAIL  " + ", ".join(problems))
-            failed = True
-            continue
-
-        # decode the applied inputs
-        levels = {}
-        for key in ("in_a_t", "in_a_f", "in_b_t", "in_b_f"):
-            value = values[key]
-            if value < low:
-                levels[key] = False
-            elif value > high:
-                levels[key] = True
-            else:
-                problems.append(f"{key} at {value:.3f} V is neither low nor high")
-        if problems:
-            lines.append(f"{corner}  vector {index}  FAIL  " + ", ".join(problems))
-            failed = True
-            continue
-        a_t, a_f, b_t, b_f = (levels[key] for key in ("in_a_t", "in_a_f", "in_b_t", "in_b_f"))
-        if (a_t and a_f) or (b_t and b_f):
-            problems.append("illegal input vector")
-        name = f"A={pair_name(a_t, a_f)} B={pair_name(b_t, b_f)}"
-        if name in seen:
-            problems.append("vector applied twice")
-        seen.add(name)
-        want_t, want_f = expected_outputs(a_t, a_f, b_t, b_f)
-
-        # precharge
-        for rail in ("t", "f"):
-            label = rail.upper()
-            if values[f"pre_y_{rail}"] >= low:
-                problems.append(f"precharge Y_{label} {values[f'pre_y_{rail}']:.3f} V")
-            if values[f"pre_dyn_{rail}"] <= high:
-                problems.append(f"precharge DYN_{label} {values[f'pre_dyn_{rail}']:.3f} V")
-            keep(summary, "low_pct", 100 * values[f"pre_y_{rail}"] / vdd, max)
-            keep(summary, "dyn_pct", 100 * values[f"pre_dyn_{rail}"] / vdd, min)
-
-        # evaluate
-        timing = []
-        for rail, wanted in (("t", want_t), ("f", want_f)):
-            label = rail.upper()
-            if wanted:
-                if values[f"ev_y_{rail}"] <= high:
-                    problems.append(f"Y_{label} only {values[f'ev_y_{rail}']:.3f} V")
-                keep(summary, "high_pct", 100 * values[f"ev_y_{rail}"] / vdd, min)
-                delay = number(table, f"delay_{rail}", problems)
-                reset = number(table, f"reset_{rail}", problems)
-                if delay is not None and not 0 < delay < PHASE_NS * 1e-9:
-                    problems.append(f"delay_{rail} {delay:.3e} s outside the evaluate phase")
-                    delay = None
-                if reset is not None and not 0 < reset < PHASE_NS * 1e-9:
-                    problems.append(f"reset_{rail} {reset:.3e} s outside the precharge phase")
-                    reset = None
-                if delay is not None and reset is not None:
-                    delays[rail].append(delay)
-                    resets.append(reset)
-                    timing.append(f"Y_{label} rise {delay * 1e12:5.1f} ps, reset {reset * 1e12:5.1f} ps")
-            else:
-                if values[f"ev_y_{rail}"] >= low:
-                    problems.append(f"Y_{label} rose to {values[f'ev_y_{rail}']:.3f} V")
-                if values[f"ev_dyn_{rail}"] <= high:
-                    problems.append(f"DYN_{label} fell to {values[f'ev_dyn_{rail}']:.3f} V")
-                keep(summary, "low_pct", 100 * values[f"ev_y_{rail}"] / vdd, max)
-                keep(summary, "dyn_pct", 100 * values[f"ev_dyn_{rail}"] / vdd, min)
-
-        outputs = f"Y_T={int(want_t)} Y_F={int(want_f)}"
-        detail = ", ".join(timing) if timing else "no output rises"
-        verdict = "FAIL" if problems else "PASS"
-        failed |= bool(problems)
-        lines.append(f"{corner}  vector {index}  {name}  {outputs}  {detail:<34}  {verdict}"
-                     + ("  " + ", ".join(problems) if problems else ""))
-
-    if len(seen) != 9:
-        lines.append(f"{corner}  vectors  FAIL  {len(seen)} distinct legal vectors, 9 expected")
-        failed = True
-
-    # hold with only the keepers
-    droops = []
-    for input_name in ("b_t", "b_f"):
-        problems = []
-        table = hold.get(input_name, {})
-        minimum = [number(table, node, problems) for node in ("dyn_t", "dyn_f")]
-        if problems:
-            lines.append(f"{corner}  hold {input_name.upper()}  FAIL  " + ", ".join(problems))
-            failed = True
-            continue
-        droop = 100 * (vdd - min(minimum)) / vdd
-        droops.append(droop)
-        verdict = "PASS" if droop <= HOLD_LIMIT_PCT else "FAIL"
-        failed |= verdict == "FAIL"
-        lines.append(f"{corner}  hold  {input_name.upper()} rises in evaluate, droop {droop:.1f} %  {verdict}")
-    if len(droops) == 2:
-        summary["droop_pct"] = max(droops)
-
-    # worst delay of each rail
-    for rail in ("t", "f"):
-        if delays[rail]:
-            summary[f"delay_{rail}"] = max(delays[rail])
-        else:
-            lines.append(f"{corner}  delay Y_{rail.upper()}  FAIL  never measured")
-            failed = True
-    if resets:
-        summary["reset"] = max(resets)
-    return lines, failed, summary
+def netlist(text, sizes):
+    lines, head, end, _ = subckt(text)
+    return "\n".join(add_diffusion(resize(line, sizes)) if is_device(line) and head < index < end
+                     else line for index, line in enumerate(lines)) + "\n"
 
 
-def run_point(corner, folder, cell_text):
-    """Prepare, simulate and judge one corner in its own folder."""
-    start = time.monotonic()
-    try:
-        prepare(folder, corner, cell_text)
-        return_code, log = simulate(folder)
-    except OSError as problem:
-        return [f"{corner}  bench  FAIL  {problem}"], True, judge(corner, {}, {}, None, False, [], 1)[2], 0.0
-    seconds = time.monotonic() - start
-    lines, failed, summary = judge(corner, *parse(log), return_code)
-    return lines, failed, summary, seconds
+def nodes_of(text):
+    """Return the stack nodes, then the footer nodes, in the order they first appear."""
+    nodes = []
+    for line in logical_lines(text):
+        if is_device(line):
+            for net in line.split()[1:4]:
+                name = net.upper()
+                if name not in PORTS and name not in DYNAMIC and name not in nodes:
+                    nodes.append(name)
+    return sorted(nodes, key=lambda name: name.startswith("FOOT"))
 
 
-def mismatch_pct(summary):
-    first, second = summary["delay_t"], summary["delay_f"]
-    if first is None or second is None:
+def device_count(text):
+    return sum(1 for line in logical_lines(text) if is_device(line))
+
+
+# function of cells/DRP_AND2_1.v
+
+def verilog_outputs(text):
+    outputs = {}
+    for name, expression in re.findall(r"assign\s+(Y_[TF])\s*=\s*([^;]+);", text):
+        if not re.fullmatch(r"[A-Z_&|()\s]+", expression):
+            raise StudyError(f"{name} uses an operator the study does not read: {expression}")
+        outputs[name] = expression
+    if sorted(outputs) != ["Y_F", "Y_T"]:
+        raise StudyError("no assign for Y_T and Y_F")
+    return outputs
+
+
+def check_function(text, function=CANDIDATES[CHOSEN]["function"]):
+    """Compare the assigns of the .v file with the study's table over all 32 inputs."""
+    outputs = verilog_outputs(text)
+    problems = []
+    for clock, *rails in itertools.product((0, 1), repeat=5):
+        levels = dict(zip(("A_T", "A_F", "B_T", "B_F"), rails), CLK=clock)
+        try:
+            found = [eval(outputs[name], {"__builtins__": {}}, levels) & 1
+                     for name in ("Y_T", "Y_F")]
+        except (NameError, SyntaxError, TypeError) as error:
+            raise StudyError(f"cannot evaluate the .v assigns: {error}") from None
+        wanted = [clock & value for value in function(*rails)]
+        if found != wanted:
+            problems.append("CLK={} A_T={} A_F={} B_T={} B_F={}: .v gives Y_T={} Y_F={}, "
+                            "study expects Y_T={} Y_F={}".format(clock, *rails, *found, *wanted))
+    return problems
+
+
+# stimulus
+
+def vector_rails(a, b):
+    return {"a_t": a, "a_f": 1 - a, "b_t": b, "b_f": 1 - b}
+
+
+def partial_rails(pair, value):
+    rails = dict.fromkeys(RAILS, 0)
+    rails[f"{pair.lower()}_{'t' if value else 'f'}"] = 1
+    return rails
+
+
+def schedule():
+    """Return the clocked cycles, the holds and the stop time, in ns."""
+    cycles, holds = [], []
+    time = 0.0
+    for position, index in enumerate(SEQUENCE):
+        a, b = VECTORS[index]
+        cycles.append({"start": time, "rails": vector_rails(a, b), "counted": position > 0,
+                       "label": f"A={a} B={b}"})
+        time += PERIOD
+    for pair, value in PARTIAL:
+        # run one complete vector first, so the stack nodes hold what a cycle leaves
+        cycles.append({"start": time, "rails": vector_rails(1, 0), "counted": False,
+                       "label": "A=1 B=0"})
+        time += PERIOD
+        rise = time + PERIOD / 2
+        holds.append({"start": rise, "end": rise + HOLD, "rails": partial_rails(pair, value),
+                      "label": f"{pair}={value}"})
+        time = rise + HOLD + PERIOD / 2
+    return cycles, holds, time
+
+
+def expected(function, rails):
+    y_t, y_f = function(*(rails[name] for name in RAILS))
+    return {"t": bool(y_t), "f": bool(y_f)}
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.4f}n {value:g}" for time, value in points) + ")"
+
+
+def pulses(intervals, vdd):
+    points = [(0.0, 0)]
+    for start, stop in sorted(intervals):
+        points += [(start, 0), (start + EDGE, vdd), (stop, vdd), (stop + EDGE, 0)]
+    return points
+
+
+class Plan:
+    """What one run applies and what it must see."""
+
+    def __init__(self, topology, corner, nodes):
+        self.topology = topology
+        self.corner = corner
+        self.vdd = CORNERS[corner]["vdd"]
+        self.nodes = nodes
+        function = CANDIDATES[topology]["function"]
+        self.cycles, self.holds, self.stop = schedule()
+        for item in self.cycles + self.holds:
+            item["expected"] = expected(function, item["rails"])
+
+    def cycle_keys(self, cycle):
+        keys = ["q", "pre_t", "pre_f", "ev_t", "ev_f"]
+        if any(cycle["expected"].values()):
+            keys.append("delay")
+        return keys + [node.lower() for node in self.nodes]
+
+    hold_keys = ["pre_t", "pre_f", "dyn_t", "dyn_f", "y_t", "y_f"]
+
+
+def model_library():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def deck(plan, ports):
+    vdd = plan.vdd
+    half = vdd / 2
+    library = model_library()
+
+    # clock and inputs
+    clock = [(cycle["start"] + PERIOD / 2, cycle["start"] + PERIOD) for cycle in plan.cycles]
+    clock += [(hold["start"], hold["end"]) for hold in plan.holds]
+    inputs = {name: [] for name in RAILS}
+    for cycle in plan.cycles:
+        for name in RAILS:
+            if cycle["rails"][name]:
+                inputs[name].append((cycle["start"] + INPUT_AT, cycle["start"] + SPACER_AT))
+    for hold in plan.holds:
+        for name in RAILS:
+            if hold["rails"][name]:
+                inputs[name].append((hold["start"] + PARTIAL_AT, hold["end"]))
+
+    lines = [f"* DRP_AND2_1 sizing study, {plan.topology} at {plan.corner}",
+             f".lib \"{library}\" {plan.corner}",
+             f".temp {CORNERS[plan.corner]['temperature']}",
+             ".include cell.spice",
+             f"VPWR vpwr 0 {vdd}", f"VPB vpb 0 {vdd}", "VGND vgnd 0 0", "VNB vnb 0 0",
+             f"VCLK clk 0 {pwl(pulses(clock, vdd))}"]
+    lines += [f"V{name.upper()} {name} 0 {pwl(pulses(inputs[name], vdd))}" for name in RAILS]
+    lines += ["XDUT " + " ".join(port.lower() for port in ports) + " DRP_AND2_1",
+              f"CLOAD_T y_t 0 {LOAD_FF}f", f"CLOAD_F y_f 0 {LOAD_FF}f",
+              ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17",
+              f".tran 5p {plan.stop:.3f}n 0 {MAX_STEP}", ".control", "run",
+              "meas tran supply find v(vpwr) at=1n",
+              "echo \"supply vdd $&supply\""]
+
+    # every clocked cycle
+    for k, cycle in enumerate(plan.cycles):
+        start = cycle["start"]
+        rise = start + PERIOD / 2
+        stop = start + PERIOD
+        lines += [f"meas tran q{k} integ i(vpwr) from={start}n to={stop}n",
+                  f"meas tran pt{k} find v(y_t) at={rise}n",
+                  f"meas tran pf{k} find v(y_f) at={rise}n",
+                  f"meas tran et{k} max v(y_t) from={rise}n to={stop}n",
+                  f"meas tran ef{k} max v(y_f) from={rise}n to={stop}n"]
+        echo = f"cycle {k} q $&q{k} pre_t $&pt{k} pre_f $&pf{k} ev_t $&et{k} ev_f $&ef{k}"
+        if "delay" in plan.cycle_keys(cycle):
+            output = "y_t" if cycle["expected"]["t"] else "y_f"
+            lines.append(f"meas tran d{k} trig v(clk) val={half:g} rise=1 td={rise - 0.1:.4f}n "
+                         f"targ v({output}) val={half:g} rise=1 td={rise - 0.1:.4f}n")
+            echo += f" delay $&d{k}"
+        for node in plan.nodes:
+            name = node.lower()
+            lines.append(f"meas tran s{k}_{name} find v(xdut.{name}) at={rise}n")
+            echo += f" {name} $&s{k}_{name}"
+        lines.append(f"echo \"{echo}\"")
+
+    # holds of the partial sets
+    for j, hold in enumerate(plan.holds):
+        start, end = hold["start"], hold["end"]
+        lines += [f"meas tran hpt{j} find v(y_t) at={start}n",
+                  f"meas tran hpf{j} find v(y_f) at={start}n",
+                  f"meas tran hdt{j} min v(xdut.dyn_t) from={start}n to={end}n",
+                  f"meas tran hdf{j} min v(xdut.dyn_f) from={start}n to={end}n",
+                  f"meas tran hyt{j} max v(y_t) from={start}n to={end}n",
+                  f"meas tran hyf{j} max v(y_f) from={start}n to={end}n",
+                  f"echo \"hold {j} pre_t $&hpt{j} pre_f $&hpf{j} dyn_t $&hdt{j} dyn_f $&hdf{j} "
+                  f"y_t $&hyt{j} y_f $&hyf{j}\""]
+    lines += [f"echo \"{END}\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# log parsing
+
+def parse(log):
+    """Collect the echo lines of a run: records by kind and index, error lines, end marker."""
+    records = {"supply": {}, "cycle": {}, "hold": {}}
+    duplicates, errors = [], []
+    complete = False
+    for raw in log.splitlines():
+        line = raw.strip()
+        fields = line.split()
+        if line.lower().startswith("error") or line.endswith("failed!"):
+            errors.append(line)
+        elif line == END:
+            complete = True
+        elif fields[:1] == ["supply"]:
+            records["supply"]["vdd"] = fields[1:]
+        elif fields[:1] in (["cycle"], ["hold"]) and len(fields) >= 2:
+            table = records[fields[0]]
+            if fields[1] in table:
+                duplicates.append(f"{fields[0]} {fields[1]}")
+            table[fields[1]] = fields[2:]
+    return records, duplicates, errors, complete
+
+
+def values(tokens, keys, where, problems):
+    """Read key value pairs in the given order; None after recording what is wrong."""
+    if tokens is None:
+        problems.append(f"{where} missing")
         return None
-    return 100 * abs(first - second) / ((first + second) / 2)
+    if len(tokens) != 2 * len(keys) or tokens[0::2] != keys:
+        problems.append(f"{where} garbled: {' '.join(tokens)!r}")
+        return None
+    numbers = {}
+    for key, text in zip(keys, tokens[1::2]):
+        try:
+            number = float(text)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            problems.append(f"{where} {key} unparsable: {text!r}")
+            return None
+        numbers[key] = number
+    return numbers
 
 
-def show(value, scale=1.0, digits=1):
-    return "missing" if value is None else f"{value * scale:.{digits}f}"
+def percent(value, vdd):
+    # Round off the last bits, so a level of exactly 10% or 90% of vdd is at the limit.
+    return round(100 * value / vdd, 6)
 
 
-def summary_line(corner, summary):
-    return (f"{corner}  worst rise Y_T {show(summary['delay_t'], 1e12)} ps,"
-            f" Y_F {show(summary['delay_f'], 1e12)} ps,"
-            f" mismatch {show(mismatch_pct(summary), digits=2)} %,"
-            f" worst reset {show(summary['reset'], 1e12)} ps,"
-            f" worst low {show(summary['low_pct'])} %, worst high {show(summary['high_pct'])} %,"
-            f" held DYN {show(summary['dyn_pct'])} %, hold droop {show(summary['droop_pct'])} %")
+def check_outputs(where, numbers, wanted, vdd, problems, keys):
+    for rail in ("t", "f"):
+        level = percent(numbers[keys[rail]], vdd)
+        if wanted[rail] and not level > HIGH_PCT:
+            problems.append(f"{where} Y_{rail.upper()} only {level:.2f}% of vdd")
+        if not wanted[rail] and not level < LOW_PCT:
+            problems.append(f"{where} Y_{rail.upper()} rose to {level:.2f}% of vdd")
 
 
-def variant_name(diffusion, equalise):
-    parts = (["diffusion"] if diffusion else []) + (["equalise"] if equalise else [])
-    return "_".join(parts)
+def judge(plan, log, return_code=0):
+    """Check a run's log against the plan; return its figures (or None) and its problems."""
+    problems = []
+    records, duplicates, errors, complete = parse(log)
+    if return_code:
+        problems.append(f"ngspice returned {return_code}")
+    if not complete:
+        problems.append("no end marker")
+    problems += [f"ngspice: {line}" for line in errors[:3]]
+    problems += [f"{name} printed twice" for name in duplicates]
+    readable = True
+
+    # supply
+    vdd = plan.vdd
+    supply = values(records["supply"].get("vdd"), ["vdd"], "supply", problems)
+    if supply is None:
+        readable = False
+    elif abs(supply["vdd"] - vdd) > 1e-6 * vdd:
+        problems.append(f"supply is {supply['vdd']:g} V, not {vdd:g} V")
+
+    # clocked cycles
+    energy, delays, starts = [], {"t": [], "f": []}, {node: [] for node in plan.nodes}
+    for k, cycle in enumerate(plan.cycles):
+        where = f"cycle {k} ({cycle['label']})"
+        numbers = values(records["cycle"].get(str(k)), plan.cycle_keys(cycle), where, problems)
+        if numbers is None:
+            readable = False
+            continue
+        for rail in ("t", "f"):
+            level = percent(numbers[f"pre_{rail}"], vdd)
+            if not level < LOW_PCT:
+                problems.append(f"{where} Y_{rail.upper()} at {level:.2f}% of vdd "
+                                "at the end of precharge")
+        check_outputs(where, numbers, cycle["expected"], vdd, problems, {"t": "ev_t", "f": "ev_f"})
+        if "delay" in numbers and not 0 < numbers["delay"] < PERIOD / 2 * 1e-9:
+            problems.append(f"{where} delay {numbers['delay']:.4g} s outside evaluate")
+            readable = False
+        if not cycle["counted"]:
+            continue
+        joules = -numbers["q"] * vdd
+        if not joules > 0:
+            problems.append(f"{where} energy {joules:.4g} J is not positive")
+            readable = False
+        energy.append(joules * 1e15)
+        if "delay" in numbers:
+            rail = "t" if cycle["expected"]["t"] else "f"
+            delays[rail].append(numbers["delay"] * 1e12)
+        for node in plan.nodes:
+            starts[node].append(numbers[node.lower()])
+
+    # holds
+    droops = []
+    for j, hold in enumerate(plan.holds):
+        where = f"hold {hold['label']}"
+        numbers = values(records["hold"].get(str(j)), plan.hold_keys, where, problems)
+        if numbers is None:
+            readable = False
+            continue
+        for rail in ("t", "f"):
+            level = percent(numbers[f"pre_{rail}"], vdd)
+            if not level < LOW_PCT:
+                problems.append(f"{where} Y_{rail.upper()} at {level:.2f}% of vdd "
+                                "at the end of precharge")
+        check_outputs(where, numbers, hold["expected"], vdd, problems, {"t": "y_t", "f": "y_f"})
+        droops += [100 * (vdd - numbers[f"dyn_{rail}"]) / vdd
+                   for rail in ("t", "f") if not hold["expected"][rail]]
+
+    for rail in ("t", "f"):
+        if readable and not delays[rail]:
+            problems.append(f"no cycle timed Y_{rail.upper()}")
+            readable = False
+    if not readable or not droops:
+        return None, problems
+    return figures(energy, delays, droops, starts), problems
 
 
-def run_cell(corners, cell_text, sizes, diffusion, equalise):
-    """Run the schematic, one process per corner."""
-    wn, wpre, keeper_l = sizes
-    print(f"cell sizes: Wn {to_um(wn)} um, footer {to_um(2 * wn)} um,"
-          f" Wpre {to_um(wpre)} um, keeper L {to_um(keeper_l)} um", flush=True)
-    variant = variant_name(diffusion, equalise)
-    if variant:
-        print(f"variant: {variant}", flush=True)
-    text = variant_text(cell_text, sizes, diffusion, equalise)
-    failed = False
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        jobs = {}
-        for corner in corners:
-            folder = BUILD / variant / corner if variant else BUILD / corner
-            print(f"{corner}: ngspice in {folder.relative_to(ROOT)}", flush=True)
-            jobs[corner] = pool.submit(run_point, corner, folder, text)
-        for corner in corners:
-            lines, corner_failed, summary, seconds = jobs[corner].result()
-            print(f"{corner}: ngspice finished in {seconds:.1f} s", flush=True)
-            for line in lines:
-                print(line)
-            print(summary_line(corner, summary), flush=True)
-            failed |= corner_failed
-    return failed
+def figures(energy, delays, droops, starts):
+    mean = statistics.mean(energy)
+    worst_t, worst_f = max(delays["t"]), max(delays["f"])
+    return {
+        "worst_t": worst_t, "worst_f": worst_f,
+        "mismatch": 100 * abs(worst_t - worst_f) / ((worst_t + worst_f) / 2),
+        "energy_min": min(energy), "energy_max": max(energy), "energy_mean": mean,
+        "ned": 100 * (max(energy) - min(energy)) / mean,
+        "nsd": 100 * statistics.pstdev(energy) / mean,
+        "droop": max(droops),
+        "starts": {node: (min(levels), max(levels)) for node, levels in starts.items()},
+    }
 
 
-def run_sweep(corners, cell_text, diffusion, equalise, workers):
-    """Run every sweep point at every corner and print one table row a point."""
-    points = list(itertools.product(SWEEP_WN, SWEEP_WPRE, SWEEP_KEEPER_L))
-    variant = variant_name(diffusion, equalise)
-    base = BUILD / ("sweep_" + variant if variant else "sweep")
-    print(f"sweep: {len(points)} points x {len(corners)} corners, {workers} workers,"
-          f" run folders in {base.relative_to(ROOT)}", flush=True)
-    failed = False
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {}
-        for point in points:
-            text = variant_text(cell_text, point, diffusion, equalise)
-            label = "wn{}_wpre{}_lk{}".format(*point)
-            for corner in corners:
-                jobs[point, corner] = pool.submit(run_point, corner, base / label / corner, text)
+# runs
 
-        header = ["Wn", "Wpre", "keeper L", "result"]
-        for corner in corners:
-            header += [f"{corner} Y_T ps", f"{corner} Y_F ps", f"{corner} mismatch %"]
-        header += [f"{corners[-1]} reset ps", "droop %"]
-        print("| " + " | ".join(header) + " |")
-        print("|" + "---|" * len(header))
-        for point in points:
-            results = {corner: jobs[point, corner].result() for corner in corners}
-            point_failed = any(result[1] for result in results.values())
-            failed |= point_failed
-            row = [to_um(point[0]), to_um(point[1]), to_um(point[2]),
-                   "FAIL" if point_failed else "PASS"]
-            droops = []
-            for corner in corners:
-                summary = results[corner][2]
-                row += [show(summary["delay_t"], 1e12), show(summary["delay_f"], 1e12),
-                        show(mismatch_pct(summary), digits=2)]
-                droops.append(summary["droop_pct"])
-            row.append(show(results[corners[-1]][2]["reset"], 1e12))
-            row.append("missing" if None in droops else show(max(droops)))
-            print("| " + " | ".join(row) + " |", flush=True)
-        for point in points:
-            for corner in corners:
-                for line in jobs[point, corner].result()[0]:
-                    if "FAIL" in line:
-                        print("  {}/{}/{} ".format(*map(to_um, point)) + line)
-    return failed
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), action="append",
-                        help="run only this corner (repeatable)")
-    parser.add_argument("--sweep", action="store_true",
-                        help="run the sizing sweep instead of the schematic's own sizes")
-    parser.add_argument("--diffusion", action="store_true",
-                        help="add an unshared source and drain diffusion estimate to every device")
-    parser.add_argument("--equalise", action="store_true",
-                        help="add an off nfet on DYN_T that mirrors XMNA_F (experiment only)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    arguments = parser.parse_args()
-    corners = [corner for corner in CORNERS if corner in (arguments.corner or CORNERS)]
+def label(run):
+    sizes = " ".join(f"{name} {run['sizes'][name]:g}" for name in SIZES)
+    return f"{run['topology']:<12} {run['corner']} {sizes}"
 
-    if "PDK_ROOT" not in os.environ:
-        print("PDK_ROOT is not set", file=sys.stderr)
-        return 2
-    if shutil.which("ngspice") is None:
-        print("ngspice is not on PATH", file=sys.stderr)
-        return 2
 
-    # check the schematic's sizes
-    cell_text = CELL.read_text()
+def folder_of(run):
+    sizes = "_".join(f"{name}{run['sizes'][name]:g}" for name in SIZES)
+    return BUILD / f"{run['topology']}_{run['corner']}_{sizes}"
+
+
+def report(run, devices, result, problems):
+    text = f"{label(run)}: {devices} devices"
+    if result:
+        starts = ", ".join(f"{node} {low:.2f} to {high:.2f} V"
+                           for node, (low, high) in result["starts"].items())
+        text += (f", Y_T {result['worst_t']:.1f} ps, Y_F {result['worst_f']:.1f} ps,"
+                 f" mismatch {result['mismatch']:.2f}%,"
+                 f" E {result['energy_min']:.2f}-{result['energy_max']:.2f} fJ,"
+                 f" NED {result['ned']:.2f}%, NSD {result['nsd']:.2f}%,"
+                 f" droop {result['droop']:.2f}%, {starts}")
+    if problems:
+        listed = "; ".join(problems[:6])
+        if len(problems) > 6:
+            listed += f"; {len(problems) - 6} more"
+        return f"FAIL {text} | {listed}"
+    return f"PASS {text}"
+
+
+def simulate(run, source):
+    folder = folder_of(run)
+    text = netlist(source, run["sizes"])
+    plan = Plan(run["topology"], run["corner"], nodes_of(text))
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "cell.spice").write_text(text)
+    (folder / "study.sp").write_text(deck(plan, subckt(text)[3]))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        sizes = sizes_of(read_devices(cell_text))
-    except ValueError as problem:
-        print(f"{CELL.relative_to(ROOT)}: {problem}", file=sys.stderr)
+        result = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True,
+                                text=True, errors="replace", env=environment, timeout=TIMEOUT_S)
+        log, return_code = result.stdout + result.stderr, result.returncode
+    except subprocess.TimeoutExpired:
+        log, return_code = f"Error: no result within {TIMEOUT_S} s\n", -1
+    (folder / "ngspice.log").write_text(log)
+    result, problems = judge(plan, log, return_code)
+    if problems:
+        problems.append(f"see {shown(folder)}/ngspice.log")
+    return report(run, device_count(text), result, problems), not problems
+
+
+def attempt(run, source):
+    # Report anything the run raises as a FAIL line, so no traceback ends the study.
+    try:
+        return simulate(run, source)
+    except Exception as error:
+        return f"FAIL {label(run)} | {type(error).__name__}: {error}", False
+
+
+def points(options, defaults):
+    if options.sweep:
+        found = [dict(defaults)]
+        for name, choices in SWEEP.items():
+            for value in choices:
+                point = dict(defaults, **{name: value})
+                if point not in found:
+                    found.append(point)
+        return found
+    lists = [dict.fromkeys(getattr(options, name) or [defaults[name]]) for name in SIZES]
+    return [dict(zip(SIZES, values)) for values in itertools.product(*lists)]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--topology", action="append", choices=list(CANDIDATES),
+                        help="candidate to run (repeatable), all by default")
+    parser.add_argument("--corner", action="append", choices=list(CORNERS),
+                        help="corner to run (repeatable), tt and ss by default")
+    parser.add_argument("--wpinv", type=float, nargs="+", help="output inverter pfet W, um")
+    parser.add_argument("--wpre", type=float, nargs="+", help="DYN_T and DYN_F precharge W, um")
+    parser.add_argument("--lkeep", type=float, nargs="+", help="keeper L, um")
+    parser.add_argument("--sweep", action="store_true",
+                        help=f"vary each size alone over its sweep values, on {CHOSEN} by default")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(arguments)
+    if options.sweep and (options.wpinv or options.wpre or options.lkeep):
+        parser.error("--sweep sets the sizes itself")
+
+    # read the candidates and the function
+    failures = []
+    topologies = list(dict.fromkeys(options.topology or ([CHOSEN] if options.sweep else CANDIDATES)))
+    sources, defaults = {}, {}
+    for topology in topologies:
+        try:
+            sources[topology], defaults[topology] = read_candidate(topology)
+        except StudyError as error:
+            print(f"FAIL {shown(CANDIDATES[topology]['path'])}: {error}", flush=True)
+    unread = len(topologies) - len(sources)
+    if CHOSEN in topologies:
+        try:
+            failures += check_function(FUNCTION.read_text())
+        except (OSError, StudyError) as error:
+            failures.append(str(error))
+        for problem in failures:
+            print(f"FAIL {shown(FUNCTION)}: {problem}", flush=True)
+
+    # check the tools
+    library = model_library()
+    if not library.is_file():
+        print(f"FAIL no model library at {library}, check PDK_ROOT", flush=True)
+        return 1
+    if shutil.which("ngspice") is None:
+        print("FAIL ngspice is not on PATH", flush=True)
         return 1
 
-    if arguments.sweep:
-        failed = run_sweep(corners, cell_text, arguments.diffusion, arguments.equalise,
-                           max(1, arguments.workers))
-    else:
-        failed = run_cell(corners, cell_text, sizes, arguments.diffusion, arguments.equalise)
-    print("FAIL" if failed else "PASS", flush=True)
-    return 1 if failed else 0
+    # run every topology, corner and size point
+    corners = list(dict.fromkeys(options.corner or CORNERS))
+    runs = [{"topology": topology, "corner": corner, "sizes": sizes}
+            for topology in sources for sizes in points(options, defaults[topology])
+            for corner in corners]
+    jobs = max(1, options.jobs)
+    print(f"sizing study: {len(runs)} runs on {jobs} workers, run folders in "
+          f"{shown(BUILD)}", flush=True)
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(attempt, run, sources[run["topology"]]) for run in runs]
+        for future in concurrent.futures.as_completed(futures):
+            line, passed = future.result()
+            print(line, flush=True)
+            failed += not passed
+
+    if failed or failures or unread:
+        extra = [f"{unread} of {len(topologies)} candidate files unreadable"] * bool(unread)
+        extra += ["the function check failed"] * bool(failures)
+        print(f"FAIL: {failed} of {len(runs)} runs failed"
+              + "".join(f", {item}" for item in extra), flush=True)
+        return 1
+    print(f"PASS: {len(runs)} runs", flush=True)
+    return 0
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ module DRP_AND2_1 (
     output wire Y_F
 );
 
-    // B_F discharges the false rail only through the A_T device, so with A in
-    // the spacer Y_F stays low, while A_F alone raises Y_F whatever B is.
+    // Every path to ground passes one device of each input pair, so an
+    // output rises only once both pairs have left the spacer.
     assign Y_T = CLK & A_T & B_T;
-    assign Y_F = CLK & (A_F | (A_T & B_F));
+    assign Y_F = CLK & (A_T | A_F) & (B_T | B_F) & (A_F | B_F);
 
 endmodule
 

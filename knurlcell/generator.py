@@ -252,12 +252,12 @@ class Generator:
 
     def draw_wire(self, wire: dict, where: str):
         layer = wire.get("layer")
-        if layer not in ("li1", "met1"):
-            raise DescriptionError(f"{where}: wires are li1 or met1, not {layer!r}")
+        if layer not in ("li1", "met1", "met2"):
+            raise DescriptionError(f"{where}: wires are li1, met1 or met2, not {layer!r}")
         net = wire.get("net")
         if not net:
             raise DescriptionError(f"{where}: no net")
-        default = self.r("li_width") if layer == "li1" else self.r("m1_width")
+        default = self.r({"li1": "li_width", "met1": "m1_width", "met2": "m2_width"}[layer])
         width = self.y(wire["width"], f"{where}.width") if "width" in wire else default
         points = [(self.x(p[0], where), self.y(p[1], where)) for p in wire.get("points", [])]
         if len(points) < 2:
@@ -275,6 +275,12 @@ class Generator:
         if not net or not point:
             raise DescriptionError(f"{where}: needs net and at")
         x, y = self.x(point[0], where), self.y(point[1], where)
+        cut = via.get("cut", "mcon")
+        if cut not in ("mcon", "via"):
+            raise DescriptionError(f"{where}: cut is mcon or via, not {cut!r}")
+        if cut == "via":
+            self.draw_via1(net, x, y, via.get("along", "y"))
+            return
         size = self.r("mcon_size")
         side = self.r("m1_enclose_mcon")
         end = self.r("m1_enclose_mcon_end")
@@ -286,17 +292,35 @@ class Generator:
         else:
             self.cell.add("met1", x - h - end, y - h - side, x + h + end, y + h + side, net)
 
+    def draw_via1(self, net: str, x: int, y: int, along: str):
+        # cut and both landings
+        h = self.r("via_size") // 2
+        self.cell.add("via", x - h, y - h, x + h, y + h, net)
+        for layer, side, end in (("met1", "m1_enclose_via", "m1_enclose_via_end"),
+                                 ("met2", "m2_enclose_via", "m2_enclose_via_end")):
+            side, end = self.r(side), self.r(end)
+            if along == "y":
+                self.cell.add(layer, x - h - side, y - h - end, x + h + side, y + h + end, net)
+            else:
+                self.cell.add(layer, x - h - end, y - h - side, x + h + end, y + h + side, net)
+
     def draw_implants(self):
         cell, t = self.cell, self.template
         width = cell.width
         cell.add("nsdm", 0, t["nsdm_bottom"], width, t["nsdm_top"])
         cell.add("psdm", 0, t["psdm_bottom"], width, t["psdm_top"])
 
-        # hvtp over each hvt chain, reaching the cell edge when near it
+        # hvtp across the cell when every p chain is hvt, as in sky130_fd_sc_hd
+        p_chains = [entry for entry in self.diffs if entry[0] == "p"]
+        if p_chains and all(entry[5] for entry in p_chains):
+            cell.add("hvtp", 0, t["hvtp_bottom"], width, t["hvtp_top"])
+            p_chains = []
+
+        # otherwise hvtp over each hvt chain, reaching the cell edge when near it
         margin = self.r("hvtp_enclose_gate")
         space = self.r("hvtp_space")
-        for row, x0, y0, x1, y1, hvt in self.diffs:
-            if row != "p" or not hvt:
+        for row, x0, y0, x1, y1, hvt in p_chains:
+            if not hvt:
                 continue
             left, right = x0 - margin, x1 + margin
             if left < space:

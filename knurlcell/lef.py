@@ -7,7 +7,7 @@ from pathlib import Path
 from .files import write_whole
 from .geometry import Cell
 
-METALS = ("li1", "met1")
+METALS = ("li1", "met1", "met2")
 SUPPLY_LAYER = {"VPWR": "met1", "VGND": "met1"}
 BODY = {"VPB": "nwell_pin", "VNB": "pwell_pin"}
 BODY_LAYER = {"VPB": "nwell", "VNB": "pwell"}

@@ -13,8 +13,15 @@ from knurlcell.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent
 AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
-INVERTER = Path(__file__).parent / "cases" / "desc_inv.toml"
-INTERNAL = ("DYN_T", "DYN_F", "STK", "FOOT")
+CASES = Path(__file__).parent / "cases"
+INVERTER = CASES / "desc_inv.toml"
+BUFFER = CASES / "desc_buf.toml"
+INTERNAL = ("DYN_T", "DYN_F", "NT", "NF", "NS", "ND", "FOOT_T", "FOOT_F", "FOOT_S", "FOOT_D")
+FOOTERS = ("XMNFOOT_T", "XMNFOOT_F", "XMNFOOT_S", "XMNFOOT_D")
+
+
+def say(text: str):
+    print(f"generator: {text}", flush=True)
 
 
 @pytest.fixture(scope="module")
@@ -29,6 +36,27 @@ def and2(rules):
     return generator
 
 
+def lef_rect(rect) -> str:
+    return " ".join(f"{value / 1000:g}" for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+
+
+def lef_shapes(text: str) -> dict[tuple[str, str], list[str]]:
+    """RECT corners in um under each PIN or OBS and layer."""
+    shapes: dict[tuple[str, str], list[str]] = {}
+    block = layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            block = words[1]
+        elif words == ["OBS"]:
+            block = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and block:
+            shapes.setdefault((block, layer), []).append(" ".join(words[1:5]))
+    return shapes
+
+
 # DRP_AND2_1
 
 def test_and2_generates(rules):
@@ -40,8 +68,14 @@ def test_and2_generates(rules):
 def test_and2_places_every_schematic_device(and2):
     placed = {name.split(".")[0] for name in and2.placed}
     devices = set(and2.circuit.devices)
+    assert len(devices) == 30, f"schematic has {len(devices)} devices, expected 30"
     assert placed == devices, f"missing {sorted(devices - placed)}, extra {sorted(placed - devices)}"
-    assert {"XMNFOOT.1", "XMNFOOT.2"} <= set(and2.placed), "footer is not drawn as two fingers"
+
+    # check each footer is two fingers
+    for footer in FOOTERS:
+        fingers = sorted(name for name in and2.placed if name.split(".")[0] == footer)
+        assert fingers == [f"{footer}.1", f"{footer}.2"], f"{footer} is drawn as {fingers}"
+    say(f"{len(and2.placed)} columns place {len(devices)} devices")
 
 
 def test_and2_gate_poly_crosses_each_device(and2):
@@ -53,12 +87,13 @@ def test_and2_gate_poly_crosses_each_device(and2):
         assert crossing, f"no {net} poly crosses the diffusion of {name} at x {place['x']} nm"
 
 
-def test_and2_size_is_14_unithd_sites(and2):
+def test_and2_size_is_31_unithd_sites(and2):
     cell = and2.cell
-    assert cell.width == 6440 == 14 * 460, f"width is {cell.width} nm, expected 6440"
+    assert cell.width == 14260 == 31 * 460, f"width is {cell.width} nm, expected 14260"
     assert cell.height == 2720, f"height is {cell.height} nm, expected 2720"
     outline = [(r.x0, r.y0, r.x1, r.y1) for r in cell.on("prboundary")]
-    assert outline == [(0, 0, 6440, 2720)], f"prboundary is {outline}"
+    assert outline == [(0, 0, 14260, 2720)], f"prboundary is {outline}"
+    say(f"outline {cell.width} x {cell.height} nm")
 
 
 def test_and2_every_shape_on_grid(and2):
@@ -77,6 +112,9 @@ def test_and2_internal_labels_in_top_cell(and2, tmp_path):
     texts = {label.text for label in tops[0].labels}
     for name in INTERNAL:
         assert name in texts, f"no {name} label in the top cell, found {sorted(texts)}"
+    internal = sorted(label.text for label in and2.cell.labels if not label.pin)
+    assert internal == sorted(INTERNAL), f"internal labels are {internal}"
+    say(f"top cell labels {' '.join(internal)}")
 
 
 def test_and2_every_port_has_pin_label(and2):
@@ -97,10 +135,141 @@ def test_and2_every_port_has_pin_label(and2):
 def test_and2_lef_names_site_size_and_pins(and2):
     text = lef_text(and2.cell)
     assert "  SITE unithd ;" in text.splitlines(), "LEF does not name SITE unithd"
-    assert "  SIZE 6.44 BY 2.72 ;" in text.splitlines(), "LEF SIZE is not 6.44 BY 2.72"
+    assert "  SIZE 14.26 BY 2.72 ;" in text.splitlines(), "LEF SIZE is not 14.26 BY 2.72"
     for port in and2.circuit.ports:
         assert f"  PIN {port}" in text.splitlines(), f"LEF has no PIN {port}"
         assert f"  END {port}" in text.splitlines(), f"LEF PIN {port} is not closed"
+
+
+def test_and2_lef_carries_every_met2_shape(and2):
+    cell = and2.cell
+    shapes = lef_shapes(lef_text(cell))
+    drawn = sorted(lef_rect(rect) for rect in cell.on("met2"))
+    written = sorted(rect for (block, layer), rects in shapes.items() if layer == "met2" for rect in rects)
+    assert drawn, "DRP_AND2_1 has no met2"
+    assert written == drawn, f"LEF has {len(written)} met2 rectangles, the cell {len(drawn)}"
+    blocks = sorted({block for block, layer in shapes if layer == "met2"})
+    say(f"{len(drawn)} met2 rectangles in LEF {' '.join(blocks)}")
+
+
+# hvtp
+
+def test_and2_hvtp_is_one_band(and2, rules):
+    cell, template = and2.cell, rules.template("drp272")
+    pfets = [device for device in and2.circuit.devices.values() if device.kind == "pfet"]
+    assert all(device.model == "sky130_fd_pr__pfet_01v8_hvt" for device in pfets), "a pfet is not hvt"
+    bands = [(r.x0, r.y0, r.x1, r.y1) for r in cell.on("hvtp")]
+    expected = [(0, template["hvtp_bottom"], cell.width, template["hvtp_top"])]
+    assert bands == expected, f"hvtp is {bands}, expected {expected}"
+    say(f"{len(pfets)} hvt pfets under one hvtp band")
+
+
+def test_inverter_hvtp_band_when_its_pfet_is_hvt(rules, tmp_path):
+    path = tmp_path / INVERTER.name
+    shutil.copy(INVERTER, path)
+    schematic = INVERTER.with_suffix(".spice").read_text()
+    assert schematic.count("pfet_01v8 ") == 1, "inverter schematic has no single standard pfet"
+    path.with_suffix(".spice").write_text(schematic.replace("pfet_01v8 ", "pfet_01v8_hvt "))
+    cell = generate(path, rules)
+    template = rules.template("drp272")
+    bands = [(r.x0, r.y0, r.x1, r.y1) for r in cell.on("hvtp")]
+    assert bands == [(0, template["hvtp_bottom"], 1380, template["hvtp_top"])], f"hvtp is {bands}"
+    say(f"hvt inverter hvtp {bands}")
+
+
+def test_inverter_has_no_hvtp(rules):
+    cell = generate(INVERTER, rules)
+    assert not cell.on("hvtp"), "standard-Vt inverter has hvtp"
+
+
+def test_buffer_hvtp_island_over_hvt_chain_only(rules):
+    generator = Generator(BUFFER, rules)
+    cell = generator.build()
+    template = rules.template("drp272")
+    islands = cell.on("hvtp")
+    assert len(islands) == 1, f"buffer has {len(islands)} hvtp shapes, expected one island"
+    island = islands[0]
+    assert (island.y0, island.y1) == (template["hvtp_bottom"], template["hvtp_top"]), f"island {island}"
+    assert island.x1 < cell.width, f"island {island} spans the {cell.width} nm cell"
+
+    # compare gate edges with the island
+    margin = rules.rule("hvtp_enclose_gate")
+    space = rules.rule("hvtp_gate_space")
+    hvt, standard = generator.placed["XMP1"], generator.placed["XMP2"]
+    assert island.x0 <= hvt["x"] - hvt["l"] // 2 - margin, f"island {island} is short of XMP1 on the left"
+    assert island.x1 >= hvt["x"] + hvt["l"] // 2 + margin, f"island {island} is short of XMP1 on the right"
+    gap = standard["x"] - standard["l"] // 2 - island.x1
+    assert gap >= space, f"island ends {gap} nm from the standard-Vt gate of XMP2, under {space} nm"
+    say(f"hvtp island {island.x0} to {island.x1} nm, {gap} nm clear of XMP2")
+
+
+# met2 and via1
+
+def test_met2_wire_shape(rules, tmp_path):
+    wire = '[[wire]]\nlayer = "met2"\nnet = "Y"\npoints = [[3, 0.5], [3, 2.22]]\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', wire)
+    cell = generate(path, rules)
+    half = rules.rule("m2_width") // 2
+    shapes = [(r.x0, r.y0, r.x1, r.y1, r.net) for r in cell.on("met2")]
+    assert shapes == [(690 - half, 500 - half, 690 + half, 2220 + half, "Y")], f"met2 is {shapes}"
+    assert all(isinstance(value, int) for value in shapes[0][:4]), f"met2 {shapes[0]} is not whole nm"
+    say(f"met2 wire {shapes[0]}")
+
+
+@pytest.mark.parametrize("along", ["x", "y"])
+def test_via1_cut_and_landings(rules, tmp_path, along):
+    via = f'[[via]]\nnet = "Y"\nat = [3, 1.19]\ncut = "via"\nalong = "{along}"\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', via)
+    cell = generate(path, rules)
+
+    # find the cut
+    cuts = cell.on("via")
+    assert len(cuts) == 1, f"{len(cuts)} via cuts drawn"
+    cut = cuts[0]
+    half = rules.rule("via_size") // 2
+    corners = (cut.x0, cut.y0, cut.x1, cut.y1)
+    assert corners == (690 - half, 1190 - half, 690 + half, 1190 + half), f"cut is {corners}"
+    assert cut.net == "Y", f"cut is on net {cut.net}"
+    assert not [r for r in cell.on("mcon") if r.net == "Y"], "via1 also drew an mcon"
+
+    # measure each landing past the cut
+    for layer, side, end in (("met1", "m1_enclose_via", "m1_enclose_via_end"),
+                             ("met2", "m2_enclose_via", "m2_enclose_via_end")):
+        side, end = rules.rule(side), rules.rule(end)
+        landings = [r for r in cell.on(layer) if r.net == "Y"]
+        assert len(landings) == 1, f"{len(landings)} {layer} landings drawn"
+        landing = landings[0]
+        past = (cut.x0 - landing.x0, cut.y0 - landing.y0, landing.x1 - cut.x1, landing.y1 - cut.y1)
+        expected = (end, side, end, side) if along == "x" else (side, end, side, end)
+        assert all(isinstance(value, int) for value in past), f"{layer} landing {landing} is not whole nm"
+        assert past == expected, f"{layer} reaches {past} nm past the cut, expected {expected}"
+        say(f"along {along}: {layer} past the cut {past} nm")
+
+
+@pytest.mark.parametrize("layer", ["met3", "poly", "via"])
+def test_wire_on_other_layer_fails(rules, tmp_path, layer):
+    path = variant(tmp_path, 'layer = "li1"', f'layer = "{layer}"')
+    rejects(path, rules, "wire[0]", repr(layer))
+
+
+def test_wire_without_layer_fails(rules, tmp_path):
+    path = variant(tmp_path, 'layer = "li1"\n', "")
+    rejects(path, rules, "wire[0]", "None")
+
+
+def test_via_of_unknown_cut_fails(rules, tmp_path):
+    via = '[[via]]\nnet = "Y"\nat = [3, 1.19]\ncut = "via1"\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', via)
+    rejects(path, rules, "via[0]", "via1")
+
+
+def test_buffer_lef_obstructs_internal_met2(rules):
+    cell = generate(BUFFER, rules)
+    shapes = lef_shapes(lef_text(cell))
+    drawn = sorted(lef_rect(rect) for rect in cell.on("met2"))
+    assert {rect.net for rect in cell.on("met2")} == {"X"}, "buffer met2 is not all on X"
+    assert sorted(shapes.get(("OBS", "met2"), [])) == drawn, f"OBS met2 is {shapes.get(('OBS', 'met2'))}"
+    say(f"{len(drawn)} met2 rectangles in OBS")
 
 
 # Bad descriptions, as variants of a small inverter

@@ -1,4 +1,4 @@
-# Magic round trip of DRP_AND2_1
+# Magic round trip of DRP_AND2_1 and a buffer
 
 from __future__ import annotations
 
@@ -25,6 +25,9 @@ CASES = ROOT / "tests" / "cases"
 CELL = "DRP_AND2_1"
 DESCRIPTION = ROOT / "cells" / f"{CELL}.toml"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+BUFFER = "TEST_BUF"
+BUFFER_DESCRIPTION = CASES / "desc_buf.toml"
+BUFFER_SCHEMATIC = CASES / "desc_buf.spice"
 TIMEOUT = 40                            # s for one Magic or netgen run
 
 # Layers compared between the core's GDS and Magic's
@@ -36,6 +39,8 @@ LAYERS = {
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
     "nwell": (64, 20),
     "hvtp": (78, 44),
     "nsdm": (93, 44),
@@ -142,14 +147,14 @@ def lvs_verdict(report: str) -> str:
 
 
 # GDS regions in nm
-def gds_regions(path: Path) -> dict[str, db.Region]:
+def gds_regions(path: Path, top_name: str = CELL) -> dict[str, db.Region]:
     if not path.is_file():
         raise RoundTripError(f"no GDS at {path}")
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.cell(CELL)
+    top = layout.cell(top_name)
     if top is None:
-        raise RoundTripError(f"{path} holds no cell {CELL}")
+        raise RoundTripError(f"{path} holds no cell {top_name}")
     scale = db.ICplxTrans(layout.dbu * 1000)
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
@@ -161,6 +166,44 @@ def gds_regions(path: Path) -> dict[str, db.Region]:
 
 def um(value: int) -> str:
     return f"{value / 1000:g}"
+
+
+def compare_layer(pairs: tuple[dict, dict], layer: str, name: str):
+    core, magic_out = (regions[layer] for regions in pairs)
+    gds = "/".join(map(str, LAYERS[layer]))
+    difference = core ^ magic_out
+    if difference.is_empty():
+        say(f"{name} {layer} ({gds}): equal, {core.area() / 1e6:.4f} um2")
+        return
+    box = difference.bbox()
+    say(f"{name} {layer} ({gds}): differs")
+    raise RoundTripError(
+        f"{name} layer {layer} ({gds}) differs: XOR area {difference.area() / 1e6:.4f} um2 in "
+        f"({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, {um(box.top)}) um; "
+        f"core {core.area() / 1e6:.4f} um2, Magic {magic_out.area() / 1e6:.4f} um2")
+
+
+def compare_kinds(netlist: Path, schematic: Path, name: str) -> dict[str, str]:
+    layout = read_subcircuit(netlist, name).devices.values()
+    drawn = read_subcircuit(schematic, name).devices.values()
+
+    # match each schematic device by its nets
+    def nets(device):
+        return device.gate, frozenset((device.drain, device.source)), device.body
+
+    kinds = {}
+    for device in drawn:
+        found = [other for other in layout if nets(other) == nets(device)]
+        models = sorted({other.model for other in found})
+        say(f"{name} {device.name}: {' '.join(models) or 'not found'}")
+        assert found, f"{device.name}: no extracted device on gate {device.gate}"
+        assert models == [device.model], f"{device.name} extracted as {', '.join(models)}, not {device.model}"
+        kinds[device.name] = models[0]
+    return kinds
+
+
+def sections(text: str) -> list[str]:
+    return re.findall(r"^<< (\w+) >>$", text, re.MULTILINE)
 
 
 # fixtures
@@ -191,6 +234,22 @@ def layout_netlist(work, views):
     return extract(views[2], work / "extract" / f"{CELL}.spice")
 
 
+@pytest.fixture(scope="module")
+def buffer_views(work):
+    cell = generate(BUFFER_DESCRIPTION, RuleTable())
+    core = write_gds(cell, work / "buffer" / "core" / f"{BUFFER}.gds")
+    mag = write_mag(cell, work / "buffer" / "mag" / f"{BUFFER}.mag")
+    say(f"wrote {core.name} and {mag.name}")
+    return cell, core, mag
+
+
+@pytest.fixture(scope="module")
+def buffer_pairs(work, buffer_views):
+    _, core, mag = buffer_views
+    out = magic_gds(mag, work / "buffer" / "magic" / f"{BUFFER}.gds")
+    return gds_regions(core, BUFFER), gds_regions(out, BUFFER)
+
+
 # .mag view
 def test_mag_view(views, work):
     cell, _, mag = views
@@ -200,13 +259,14 @@ def test_mag_view(views, work):
     # compare header and properties
     assert lines[:4] == ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     assert lines[-1] == "<< end >>"
-    sections = re.findall(r"^<< (\w+) >>$", text, re.MULTILINE)
-    say(f"sections {' '.join(sections)}")
-    for kind in ("nwell", "pwell", "scnfet", "scpfet", "scpfethvt", "ndiffc", "pdiffc", "polycont",
-                 "locali", "viali", "metal1"):
-        assert kind in sections, f"no {kind} paint in {mag}"
+    kinds = sections(text)
+    say(f"sections {' '.join(kinds)}")
+    for kind in ("nwell", "pwell", "scnfet", "scpfethvt", "ndiffc", "pdiffc", "polycont",
+                 "locali", "viali", "metal1", "via1", "metal2"):
+        assert kind in kinds, f"no {kind} paint in {mag}"
     for kind in ("nfet", "pfet", "nmos", "pmos", "pfethvt"):
-        assert kind not in sections, f"plain {kind} paint in {mag} drops the standard-cell devices"
+        assert kind not in kinds, f"plain {kind} paint in {mag} drops the standard-cell devices"
+    assert "scpfet" not in kinds, f"scpfet paint in {mag}, though every pfet is hvt"
     width, height = cell.width // UNIT, cell.height // UNIT
     assert f"string FIXED_BBOX 0 0 {width} {height}" in lines
     for line in ("string LEFclass CORE", "string LEFsite unithd", "string LEFsymmetry X Y"):
@@ -228,7 +288,8 @@ def test_mag_view(views, work):
             port = cell.ports[number - 1]
             assert (kind, use, direction) == ("locali", "signal", port.direction), f"{name} port line"
     internal = re.findall(r"^rlabel locali s (?:-?\d+ ){4}0 (\S+)$", text, re.MULTILINE)
-    assert sorted(internal) == ["DYN_F", "DYN_T", "FOOT", "STK"]
+    assert sorted(internal) == ["DYN_F", "DYN_T", "FOOT_D", "FOOT_F", "FOOT_S", "FOOT_T",
+                                "ND", "NF", "NS", "NT"]
     say(f"{len(found)} ports, internal labels {' '.join(internal)}")
 
     # repeat the write
@@ -239,18 +300,7 @@ def test_mag_view(views, work):
 # Magic GDS against the core's
 @pytest.mark.parametrize("layer", list(LAYERS))
 def test_magic_gds_layer(layer_pairs, layer):
-    core, magic_out = (regions[layer] for regions in layer_pairs)
-    gds = "/".join(map(str, LAYERS[layer]))
-    difference = core ^ magic_out
-    if difference.is_empty():
-        say(f"{layer} ({gds}): equal, {core.area() / 1e6:.4f} um2")
-        return
-    box = difference.bbox()
-    say(f"{layer} ({gds}): differs")
-    raise RoundTripError(
-        f"layer {layer} ({gds}) differs: XOR area {difference.area() / 1e6:.4f} um2 in "
-        f"({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, {um(box.top)}) um; "
-        f"core {core.area() / 1e6:.4f} um2, Magic {magic_out.area() / 1e6:.4f} um2")
+    compare_layer(layer_pairs, layer, CELL)
 
 
 # LVS against the schematic
@@ -263,21 +313,39 @@ def test_lvs(work, layout_netlist):
 
 
 def test_device_kinds(layout_netlist):
-    layout = read_subcircuit(layout_netlist, CELL).devices.values()
-    schematic = read_subcircuit(SCHEMATIC, CELL).devices.values()
+    kinds = compare_kinds(layout_netlist, SCHEMATIC, CELL)
+    for name, model in kinds.items():
+        if name.startswith(("XMPKP", "XMPXC")):
+            assert model == "sky130_fd_pr__pfet_01v8_hvt", f"{name} is not an hvt pfet"
 
-    # match each schematic device by its nets
-    def nets(device):
-        return device.gate, frozenset((device.drain, device.source)), device.body
 
-    for device in schematic:
-        found = [other for other in layout if nets(other) == nets(device)]
-        models = sorted({other.model for other in found})
-        say(f"{device.name}: {' '.join(models) or 'not found'}")
-        assert found, f"{device.name}: no extracted device on gate {device.gate}"
-        assert models == [device.model], f"{device.name} extracted as {', '.join(models)}, not {device.model}"
-        if device.name.startswith(("XMPKP", "XMPXC")):
-            assert models == ["sky130_fd_pr__pfet_01v8_hvt"], f"{device.name} is not an hvt pfet"
+# Buffer with one standard-Vt pfet, for the scpfet paint and hvtp island DRP_AND2_1 no longer has
+def test_buffer_mag_view(buffer_views):
+    cell, _, mag = buffer_views
+    text = mag.read_text()
+    kinds = sections(text)
+    say(f"{BUFFER} sections {' '.join(kinds)}")
+    for kind in ("scnfet", "scpfet", "scpfethvt", "via1", "metal2"):
+        assert kind in kinds, f"no {kind} paint in {mag}"
+
+    # compare the hvtp hint with the island
+    islands = cell.on("hvtp")
+    assert len(islands) == 1 and islands[0].x1 < cell.width, f"{BUFFER} hvtp is {islands}"
+    island = islands[0]
+    hint = " ".join(str(value // UNIT) for value in (island.x0, island.y0, island.x1, island.y1))
+    assert f"string MASKHINTS_HVTP {hint}" in text.splitlines(), f"HVTP hint is not the island {hint}"
+
+
+@pytest.mark.parametrize("layer", list(LAYERS))
+def test_buffer_magic_gds_layer(buffer_pairs, layer):
+    compare_layer(buffer_pairs, layer, BUFFER)
+
+
+def test_buffer_device_kinds(work, buffer_views):
+    netlist = extract(buffer_views[2], work / "buffer" / "extract" / f"{BUFFER}.spice")
+    kinds = compare_kinds(netlist, BUFFER_SCHEMATIC, BUFFER)
+    assert kinds["XMP1"] == "sky130_fd_pr__pfet_01v8_hvt", "XMP1 is not an hvt pfet"
+    assert kinds["XMP2"] == "sky130_fd_pr__pfet_01v8", "XMP2 is not a standard-Vt pfet"
 
 
 # bad inputs

@@ -1,0 +1,25 @@
+* DRP_AND2_1 candidate: one footer, NS precharged
+.subckt DRP_AND2_1 A_T A_F B_T B_F CLK VGND VNB VPB VPWR Y_T Y_F
+XMPPRE_T DYN_T CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPPRE_F DYN_F CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPPRE_NT NT CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPPRE_NF NF CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPPRE_NS NS CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMPXC_T DYN_T DYN_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPXC_F DYN_F DYN_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPKP_T DYN_T Y_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPKP_F DYN_F Y_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPINV_T Y_T DYN_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMPINV_F Y_F DYN_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMNINV_T Y_T DYN_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNINV_F Y_F DYN_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNFOOT FOOT CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMNBT_T DYN_T B_T NT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNAT_T NT A_T FOOT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNBT_F DYN_F B_T NF VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNAF_F NF A_F FOOT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNBF_F DYN_F B_F NS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNAT_S NS A_T FOOT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNAF_S NS A_F FOOT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNDM_T DYN_T VGND NS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
