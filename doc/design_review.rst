@@ -18,10 +18,10 @@ The design review of the plan lists ten findings, DR1 to DR10. Each row below na
      - Partly shown. ``cells/DRP_AND2_1.v`` holds the function only, with no specify block, and ``signoff/drp272.toml`` names it for the logic check. The per-library models ``verilog/LIBRARY/CELL.v`` come with the characteriser (``drp272:liberty`` in ``signoff/pending``).
    * - DR3
      - Equal-length balance cannot be held by longest path
-     - Partly shown. The generator labels DYN_T, DYN_F, STK and FOOT in the top cell, which ``tests/test_generator.py`` checks in the written GDS. The matching-edge solve belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1`` in ``signoff/pending``).
+     - Partly shown. The generator labels DYN_T, DYN_F, NT, NF, NS, ND and the four footer nodes in the top cell, which ``tests/test_generator.py`` checks in the written GDS and ``tests/test_mag_roundtrip.py`` in Magic's. The matching-edge solve belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1`` in ``signoff/pending``).
    * - DR4
      - The keeper fault cannot fail the keeper bench as first written
-     - Partly shown. The dynamic nodes are labelled (see DR3). The keeper bench and the fault that lengthens the keeper's L are not built (``drp272:spec:and2_keeper``, ``knurlcell:fault:and2_keeper_length``).
+     - Partly shown. The and2_keeper bench raises each partial input set 0.25 ns into evaluate and holds it for 1 us, and the locked row and2_keeper passes on the extracted netlist (1.94% at tt, 1.76% at ss) in ``signoff run signoff/drp272.toml``. The fault that lengthens the keeper's L is planted as ``and2_keeper_length`` and is not caught, because no stack node shares charge with a held dynamic node, so droop does not move with the keeper (``drp272:faults:and2_keeper_length`` in ``signoff/pending``). The same patch fails and2_cap_balance (fault ``and2_keeper_length_cap``).
    * - DR5
      - .mag device types lose hvt, 0.36 um devices and areaid.sc
      - Shown by ``tests/test_mag_roundtrip.py``: the .mag writer uses scnfet, scpfet and scpfethvt; Magic's GDS of the .mag equals the core's GDS on diff, tap, poly, licon, li1, mcon, met1, nwell, hvtp, nsdm, psdm, npc and areaid.sc; and netgen matches Magic's extraction of the .mag with the schematic, keepers and cross-coupled devices as pfet_01v8_hvt.
@@ -51,3 +51,31 @@ Register balance
 
 Keeper droop with two early inputs
    The keeper bench as planned raises one input, which charges one discharged stack node from the dynamic node. In a three-input stack such as DRP_XOR3_1's, two inputs can rise early while the third waits for the carry, so two stack nodes share the dynamic node's charge. With a 3 fF dynamic node and two 0.4 fF stack nodes charged to about 1.1 V, the drop doubles from about 8% to about 16% of vdd, past the 10% limit. The keeper benches will therefore take droop_pct as the worst over every legal partial set of inputs that leaves both outputs low, with those inputs rising together and every stack node discharged first. Row: ``knurlcell:keeper:partial_sets``.
+
+Review of the first cell
+------------------------
+
+The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows below are those that the redesign of the cell answers. Every figure comes from ``signoff run signoff/drp272.toml`` in ``.ci/run`` on a clean clone of commit f744751, on the extracted netlist at tt and ss, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - ID
+     - Finding
+     - Where the fix is shown
+   * - RV1
+     - Energy per cycle depends on the data
+     - Partly shown. Every stack node is precharged and every stack carries the same devices over a footer of its own, so the schematic's energy spread over the 16 ordered vector pairs is 0.15% at tt and 0.13% at ss (``python3 benches/DRP_AND2_1_sizing.py``). On the extracted netlist the and2_balance bench gives 2.09% and 1.92%, against 14.9% and 20.6% at review. The stretch row and2_energy_spread (at most 1%) is missed and stands in ``signoff/pending`` (``knurlcell:stretch:and2_energy_spread``).
+   * - RV2
+     - Y_F evaluates early on A_F alone
+     - Shown by signoff's logic check against ``cells/DRP_AND2_1.v``, whose outputs stay low while either pair is in the spacer, and by the and2_keeper bench, which fails its row if any partial input set raises an output. Neither happens at tt or ss.
+   * - RV3
+     - The keeper margin is 0.2 points, and the keeper fault cannot move it
+     - Shown for the margin: the worst droop over the four partial sets is 1.94% at tt and 1.76% at ss against 10%. Not shown for the fault: a longer keeper L does not raise the droop of this cell, as the fault ``and2_keeper_length`` and the keeper-L table of ``benches/DRP_AND2_1_sizing.md`` show, and the miss stands in ``signoff/pending``.
+   * - RV4
+     - The dynamic nodes are not built alike
+     - Shown by the row and2_dyn_balance of ``signoff/drp272.toml``: DYN_T and DYN_F differ by 0.71% at tt and 0.69% at ss, against 8.2% at review. The F half of the layout is drawn as the mirror of the T half.
+   * - RV9
+     - The output pull-up is the minimum device
+     - Shown by the sweep in ``benches/DRP_AND2_1_sizing.md``: the output inverter's pfet is 0.84 um (two fingers), which gains about 70 ps at tt and 150 ps at ss over 0.42 um on the schematic. The extracted worst CLK-to-output rise is 350.5 ps at tt and 728.6 ps at ss, against 379 ps and 766 ps at review.

@@ -41,10 +41,11 @@ XMNAF_S NS A_F FOOT_S VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNFOOT_S FOOT_S CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 * copy of the B_F stack on DYN_T: ND is precharged and never discharged, so DYN_T
-* and B_F see what DYN_F and B_F see on the other rail
+* and B_F see what DYN_F and B_F see on the other rail; the off devices have their
+* gates on their own source
 XMNDM_T DYN_T B_F ND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNDS_T ND VGND FOOT_D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNDS_F ND VGND FOOT_D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNDS_T ND FOOT_D FOOT_D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNDS_F ND FOOT_D FOOT_D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNFOOT_D FOOT_D CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 .ends

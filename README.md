@@ -2,7 +2,7 @@
 
 knurlcell is a library of dual-rail precharge (DRP) standard cells for SKY130 and the Python 3.11 package that draws them. Each cell is drawn once in a 2.72 um source template (library drp272), which abuts sky130_fd_sc_hd, and is later written into 3.33 um target rows (library drp333) by a retargeter that keeps its two rails balanced.
 
-A DRP gate is a domino gate in dual-rail form (High-Performance Low-Power Microprocessor Circuits, sections 2.2 and 4.1). While CLK is low, a pfet_01v8 precharges each dynamic node and both outputs are low. When CLK rises, one of two nfet networks on a shared clocked footer discharges exactly one dynamic node, so exactly one output rises in every cycle. Cross-coupled pfet_01v8_hvt devices hold the node that does not evaluate, pfet_01v8_hvt keepers hold both nodes against leakage, and static inverters drive the outputs. Every cycle therefore switches the same capacitance whatever the data are, provided both rails are built alike.
+A DRP gate is a domino gate in dual-rail form (High-Performance Low-Power Microprocessor Circuits, sections 2.2 and 4.1). While CLK is low, pfets precharge each dynamic node and each stack node, and both outputs are low. When CLK rises, the nfet stacks discharge exactly one dynamic node, so exactly one output rises in every cycle. Cross-coupled pfets hold the node that does not evaluate, keepers hold both nodes against leakage, and static inverters drive the outputs. Every cycle therefore draws the same energy whatever the data are, provided both rails are built alike, which is what the cells and their benches are built around.
 
 ## Quick start
 
@@ -13,27 +13,43 @@ make          # installs the package and builds drp272: GDS, .mag, LEF and a PNG
 make test     # unit tests, signoff run on every configuration, then signoff/pending
 ```
 
-`make` writes everything under `build/drp272/` (`gds/`, `mag/`, `lef/`, `png/`). `make lef` copies the built LEF into `lef/drp272/`, which is the committed view that the sign-off compares with every rebuild.
+`make` writes everything under `build/drp272/` (`gds/`, `mag/`, `lef/`, `png/`). `make lef` copies the built LEF into `lef/drp272/`, which is the committed view that the sign-off compares with every rebuild. `make placement` regenerates `cells/DRP_AND2_1.toml` from `scripts/and2_placement.py`.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which this project needs but does not contain (it is installed on the machine in `/opt/signoff`). `signoff run signoff/drp272.toml` judges DRC in KLayout and in Magic, abutment with the kit's cells, LVS, extraction, the LEF, originality, the models and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. The files `signoff/*.limits.toml` are locked copies of the specification and are never edited here.
+The project's sign-off is the `signoff` command, which this project needs but does not contain (it is installed on the machine in `/opt/signoff`). `signoff run signoff/drp272.toml` judges DRC in KLayout and in Magic, abutment with the kit's cells, LVS, extraction, the LEF, originality, the logic, the specification rows on the extracted netlist and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. The files `signoff/*.limits.toml` are locked copies of the specification and are never edited here.
 
-The current state of drp272 is `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, rebuilt and the A_T/A_F fault pass for DRP_AND2_1, and `signoff/pending` lists what is still to come (Liberty, arcs, the spec rows, the routed block, the other cells and the drp333 library).
+The current state of drp272 is `SIGNOFF OPEN` (`signoff run signoff/drp272.toml` in `.ci/run` on a clean clone of commit f744751). For DRP_AND2_1, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass, the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss, and the faults and2_swap_a_rails and and2_keeper_length_cap are caught. `signoff/pending` lists the rest: Liberty and arcs, the routed block, the other cells, the drp333 library, the keeper fault that the keeper row cannot see, and the energy-spread stretch row, which DRP_AND2_1 misses.
 
 ## Cells
 
 | Cell | Function | Ports | drp272 size |
 |---|---|---|---|
-| DRP_AND2_1 | Y_T = CLK & A_T & B_T, Y_F = CLK & (A_F \| A_T & B_F) | A_T A_F B_T B_F CLK Y_T Y_F, VPWR VGND VPB VNB | 6.44 x 2.72 um (14 unithd sites), 17.517 um2 |
+| DRP_AND2_1 | Y_T = CLK & A_T & B_T, Y_F = CLK & (A_T \| A_F) & (B_T \| B_F) & (A_F \| B_F) | A_T A_F B_T B_F CLK Y_T Y_F, VPWR VGND VPB VNB | 14.26 x 2.72 um (31 unithd sites), 38.787 um2 |
 
-The area is signoff's `DRP_AND2_1.area_um2` from `signoff run signoff/drp272.toml` at commit fc64d7a. For comparison, sky130_fd_sc_hd__and2_1 is 1.84 x 2.72 um (5.005 um2), so one dual-rail AND2 costs 3.5 static AND2 cells. At schematic level, with 5 fF on each output, the worst CLK-to-output rise is 241.5 ps for Y_T and 247.4 ps for Y_F at tt, and 454.6 ps and 467.2 ps at ss (`python3 benches/DRP_AND2_1_sizing.py`). That is a 2.40% and 2.74% mismatch, above the 2% that the locked and2_delay_balance row allows, because DYN_F carries two drains and DYN_T one; `signoff/pending` carries it until the balance bench runs on the extracted netlist.
+The area is signoff's `DRP_AND2_1.area_um2` from the run named above. For comparison, sky130_fd_sc_hd__and2_1 is 2.30 x 2.72 um (6.256 um2), so one DRP_AND2_1 costs 6.2 static AND2 cells.
 
-In the spacer an input pair is low on both rails. A in the spacer holds both outputs low, and so does B in the spacer while A = 1; A = 0 alone raises Y_F, which is the early evaluation that Y_F's function states.
+An input pair is in the spacer while both of its rails are low. Every path from a dynamic node to ground passes one device of each pair, so both outputs stay low until both pairs have left the spacer, and no output rises on one pair alone. The logic check runs the cell with the legal set `!(A_T & A_F) & !(B_T & B_F)`, which includes the spacer.
 
-Every cell has three hand-written sources in `cells/`: the schematic `CELL.spice`, written apart from any layout; the function `CELL.v`, with no delays; and the placement description `CELL.toml`. The description lists the diffusion chains of the n and p rows by the schematic's device names, the height of each gate contact, and the li1 and met1 wires on a grid of half sites. The generator takes sizes from the schematic and every spacing from `rules/sky130.toml`.
+DRP_AND2_1 has three stacks, each of two nfets over a footer node of its own with a clocked 0.84 um footer: B_T over A_T on DYN_T (stack node NT, footer node FOOT_T), B_T over A_F on DYN_F (NF, FOOT_F), and B_F over either rail of A on DYN_F (NS, FOOT_S). All stack nodes are precharged with the dynamic nodes, so every evaluate starts from vdd on every internal node. Off nfets on NT and NF make them carry what NS carries. A fourth stack on DYN_T, with XMNDM_T gated by B_F onto ND, which is precharged and never discharged, gives DYN_T and the B_F pin what DYN_F and B_F see on the other rail. In the layout the F half is the mirror image of the T half. Every pfet is pfet_01v8_hvt, as in sky130_fd_sc_hd, so hvtp covers the whole p row. The precharge pfets were pfet_01v8 at first, and the hvtp islands that this left met those of the next row corner to corner in the abutment check. The output inverter's pfet is 0.84 um wide, chosen in the sizing study.
 
-DRP_AND2_1's true network is B_T over A_T on the footer. Its false network is A_F to the footer in parallel with B_F into the same stack node STK, so both rails discharge through a stack that they share. The dynamic nodes DYN_T and DYN_F, the stack node STK and the footer node FOOT are labelled in the top cell, so that benches can probe them and the retargeter can pair them.
+The extracted cell gives these figures (the run named above, 5 fF on each output, benches described in `benches/DRP_AND2_1_balance.md`).
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Y_T/Y_F net capacitance mismatch | 0.09% | 0.09% | 2.99% (locked) |
+| DYN_T/DYN_F capacitance mismatch | 0.71% | 0.69% | 2.99% |
+| CLK to Y_T, CLK to Y_F, worst | 347.6, 350.5 ps | 723.4, 728.6 ps | |
+| evaluate delay mismatch | 0.82% | 0.71% | 1.99% (locked) |
+| droop of a held dynamic node, worst partial input set, 1 us | 1.94% | 1.76% | 10% (locked) |
+| VPWR energy per cycle, mean | 84.5 fJ | 73.2 fJ | |
+| energy spread over the 16 ordered vector pairs, (max - min) / mean | 2.09% | 1.92% | 1% (stretch) |
+
+The energy spread is about fifteen times its numerical noise (0.13% at tt, 0.11% at ss) and fifteen times the spread of the schematic (0.15% and 0.13%), so it comes from the wiring. The input wiring loads the stack nodes unequally (NS carries 1.17 fF of wiring against 0.99 fF on NT).
+
+The inputs and the clock use met2 inside the cell (27 shapes and 13 via1 cuts, all on the pins CLK, A_T, B_T and B_F, so the LEF shows them as parts of those pins). Met1 alone left no route for them. A router over the cell must therefore treat those met2 shapes as pin geometry.
+
+Every cell has three sources in `cells/`: the schematic `CELL.spice`, written apart from any layout; the function `CELL.v`, with no delays; and the placement description `CELL.toml`. The description lists the diffusion chains of the n and p rows by the schematic's device names, the height of each gate contact, and the li1, met1 and met2 wires on a grid of half sites. The generator takes sizes from the schematic and every spacing from `rules/sky130.toml`. The description of DRP_AND2_1 is generated by `scripts/and2_placement.py`, which holds its floorplan and routes its inputs and clock with a small path finder. The dynamic nodes, the stack nodes and the footer nodes are labelled in the top cell, so that benches can probe them and the retargeter can pair them.
 
 ## Templates
 
@@ -59,15 +75,20 @@ In drp272 the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 serves as the tap until the p
 
 ## Tests
 
-`make test` runs the unit tests of the rule table, the geometry core and the generator, the .mag round trip (Magic reads the core's .mag and writes GDS, KLayout compares every drawn layer with the core's GDS, and netgen matches Magic's extraction of the .mag against the schematic), and then `signoff run` on each configuration. The sizing testbench of DRP_AND2_1 is `benches/DRP_AND2_1_sizing.py`; `benches/DRP_AND2_1_sizing.md` gives its figures and the command that made them.
+`make test` runs the unit tests of the rule table, the geometry core, the generator and the placement script, the .mag round trip (Magic reads the core's .mag and writes GDS, KLayout compares every drawn layer with the core's GDS, and netgen matches Magic's extraction of the .mag against the schematic), the tests of the two benches, and then `signoff run` on each configuration.
+
+| Bench | What it measures | Document |
+|---|---|---|
+| `benches/DRP_AND2_1_balance.py` | signoff's and2_balance and and2_keeper benches on the extracted netlist: capacitance, delay and energy balance, droop | `benches/DRP_AND2_1_balance.md` |
+| `benches/DRP_AND2_1_sizing.py` | the schematic study of every topology tried, with the sweeps of the output inverter, the precharge and the keeper | `benches/DRP_AND2_1_sizing.md` |
 
 ## CI time
 
 | Run | Machine | Wall time |
 |---|---|---|
-| `bash .ci/run` on a clean clone of b66fb09, empty HOME | 8 cores | 35.5 s |
-| the same under `taskset -c 0,1` | 2 cores | 35.6 s (49 s of CPU, under 1 core-minute of the 100 allowed) |
+| `bash .ci/run` on a clean clone of f744751, empty HOME | 8 cores | 109 s |
+| the same under `taskset -c 0,1` | 2 cores | 129 s (215 s of CPU, 3.6 core-minutes of the 100 allowed) |
 
-Most of the time goes to the unit tests (18 s, of which the sizing bench's second simulation and the bench itself take about 12 s) and `signoff run` (about 10 s).
+Most of the time goes to the unit tests (51 s on 2 cores, of which the study's real run takes 24 s and the balance bench's schematic run 16 s, from `pytest --durations` under `taskset -c 0,1`) and to `signoff run` (about 70 s on 2 cores, where its checks run side by side and logic, the two benches and the three planted faults take longest).
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.

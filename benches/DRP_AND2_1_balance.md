@@ -1,6 +1,6 @@
 # DRP_AND2_1 balance and keeper benches
 
-DRP_AND2_1 hides its data only if both rails are built alike. In every cycle exactly one dynamic node is discharged and one output rises, and the A pair discharges NS with either NT or NF, together with FOOT_S and either FOOT_T or FOOT_F. If the twin nets carry the same capacitance, every vector draws the same energy from VPWR and raises its output after the same delay. Two sign-off benches measure how close the extracted cell comes to this. They also check that the keepers hold both dynamic nodes while only one input pair has left the spacer.
+DRP_AND2_1 hides its data only if both rails are built alike. The cell has four stacks of two nfets, each over a 0.84 um footer of its own: B_T over A_T on DYN_T (NT, FOOT_T), B_T over A_F on DYN_F (NF, FOOT_F), B_F over either A rail on DYN_F (NS, FOOT_S), and a copy of the B_F stack on DYN_T (ND, FOOT_D) whose two lower devices are always off. Every stack node is precharged with the dynamic nodes. In every cycle exactly one dynamic node is discharged and one output rises, and the A pair discharges NS with either NT or NF, together with FOOT_S and either FOOT_T or FOOT_F. ND is never discharged. If the twin nets carry the same capacitance, every vector draws the same energy from VPWR and raises its output after the same delay. Two sign-off benches measure how close the extracted cell comes to this. They also check that the keepers hold both dynamic nodes while only one input pair has left the spacer.
 
 Both benches are one script, `benches/DRP_AND2_1_balance.py`, which signoff runs once per corner through two `[[bench]]` entries in `signoff/drp272.toml`.
 
@@ -20,7 +20,7 @@ signoff sim signoff/drp272.toml and2_keeper --corner ss --schematic
 
 With `--schematic` the bench simulates cells/DRP_AND2_1.spice, which has no wiring and no diffusion capacitance.
 
-The script takes the corner from signoff's environment (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER), so you can also run it by hand with those variables set. It writes a .spiceinit with `set num_threads=1`, the deck (and2_balance.sp or and2_keeper.sp) and ngspice.log into $SIGNOFF_DIR, and runs a single ngspice process there. signoff keeps the printed lines in command.log beside them. The balance bench also writes cell.spice, a copy of the netlist in which DYN_T, DYN_F, NT, NF, NS, FOOT_T, FOOT_F and FOOT_S are appended to the `.subckt` line, so that the deck can place a probe source on them. A missing net stops the bench.
+The script takes the corner from signoff's environment (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER), so you can also run it by hand with those variables set. It writes a .spiceinit with `set num_threads=1`, the deck (and2_balance.sp or and2_keeper.sp) and ngspice.log into $SIGNOFF_DIR, and runs a single ngspice process there. signoff keeps the printed lines in command.log beside them. The balance bench also writes cell.spice, a copy of the netlist in which DYN_T, DYN_F, NT, NF, NS, FOOT_T, FOOT_F and FOOT_S are appended to the `.subckt` line, so that the deck can place a probe source on them. A missing net stops the bench. ND and FOOT_D are in the cell but not in this list, and neither bench probes or prints them.
 
 A run prints its figures as `name = number` lines. It prints none and exits with 1 if ngspice exits non-zero, prints an error or a failed measurement, stops before the end marker, or leaves a value missing or unparsable. The balance bench also fails if any cycle breaks the function:
 
@@ -58,7 +58,7 @@ The bench also prints the parts that these figures are made of:
 | energy_precharge_fj, energy_evaluate_fj | mean energy of the CLK-low and CLK-high halves of the window |
 | energy_clock_fj | energy of a cycle with both pairs in the spacer after a spacer cycle |
 | FOOTER_v | mean voltage of each footer node at the CLK rise, over the cycles in which its A device is on |
-| energy_cv2_fj | the hand estimate described under Energy hand check |
+| energy_cv2_fj | mean over the four vectors of the hand estimate described under Energy hand check |
 | droop_a1_pct, droop_a0_pct, droop_b1_pct, droop_b0_pct | droop of each partial set |
 
 The balance bench also prints one line per cycle with its ordered pair, its energy and the precharge and evaluate halves of it, and its delay, and one line per vector with its hand estimate.
@@ -83,84 +83,133 @@ The keeper bench holds each partial set in turn: A = 1, A = 0, B = 1 and B = 0, 
 
 ## Results
 
-The figures below come from the schematic, not from the extracted netlist. At the time of the run, the layout drawn for this schematic (cells/DRP_AND2_1.toml, built by `make drp272`) did not match it, and `signoff extract signoff/drp272.toml` stopped with "the layout does not match the schematic" (22 nets in the layout, 19 in the schematic). The run was made on the work tree on top of commit 6ea5fa8, with the commands
-
-```
-signoff sim signoff/drp272.toml and2_balance --corner tt --schematic
-signoff sim signoff/drp272.toml and2_balance --corner ss --schematic
-signoff sim signoff/drp272.toml and2_keeper --corner tt --schematic
-signoff sim signoff/drp272.toml and2_keeper --corner ss --schematic
-```
-
-Each run took 4 to 7 s. Because the schematic has no wiring and no diffusion, the two capacitance mismatches say nothing about the layout yet, and every NET_wiring_ff figure is 0.
+Every figure in this section, unless another run is named, comes from the signoff run signoff/drp272.toml in .ci/run on a clean clone of commit f744751. Both benches ran on the extracted netlist at tt and ss, and their printed lines are in build/signoff/drp272/spec/and2_balance/{tt,ss}/command.log and build/signoff/drp272/spec/and2_keeper/{tt,ss}/command.log of that clone. The rows and2_cap_balance, and2_delay_balance, and2_dyn_balance and and2_keeper pass at both corners. The stretch row and2_energy_spread misses its 1% at both corners, and signoff/pending lists it.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| cap_mismatch_pct | 0 | 0 | 2.99 |
-| dyn_mismatch_pct | 0.013 | 0.038 | 2.99 |
-| delay_mismatch_pct | 1.03 | 0.99 | 1.99 |
-| delay_t_ps | 228.5 | 458.8 | |
-| delay_f_ps | 230.9 | 463.4 | |
-| energy_ned_pct | 5.37 | 9.82 | 1 (stretch) |
-| energy_nsd_pct | 2.24 | 4.45 | |
-| energy_noise_pct | 0.012 | 0.081 | |
-| energy_min_fj | 47.23 | 39.05 | |
-| energy_max_fj | 49.83 | 43.07 | |
-| energy_mean_fj | 48.41 | 40.97 | |
-| energy_precharge_fj | 20.15 | 16.22 | |
-| energy_evaluate_fj | 28.26 | 24.75 | |
-| energy_clock_fj | 0.058 | 0.041 | |
-| energy_cv2_fj | 38.02 | 30.55 | |
-| droop_a1_pct | 2.81 | 2.79 | |
-| droop_a0_pct | 2.81 | 2.75 | |
-| droop_b1_pct | 0.013 | 0.016 | |
-| droop_b0_pct | 0.019 | 0.026 | |
-| droop_pct | 2.81 | 2.79 | 10 |
+| cap_mismatch_pct | 0.090 | 0.086 | 2.99 |
+| dyn_mismatch_pct | 0.709 | 0.693 | 2.99 |
+| delay_mismatch_pct | 0.821 | 0.710 | 1.99 |
+| delay_t_ps | 347.6 | 723.4 | |
+| delay_f_ps | 350.5 | 728.6 | |
+| energy_ned_pct | 2.092 | 1.916 | 1 (stretch) |
+| energy_nsd_pct | 0.668 | 0.612 | |
+| energy_noise_pct | 0.135 | 0.109 | |
+| energy_min_fj | 83.71 | 72.55 | |
+| energy_max_fj | 85.47 | 73.96 | |
+| energy_mean_fj | 84.53 | 73.20 | |
+| energy_precharge_fj | 40.97 | 32.99 | |
+| energy_evaluate_fj | 43.55 | 40.21 | |
+| energy_clock_fj | 0.214 | 0.178 | |
+| energy_cv2_fj | 66.52 | 53.75 | |
+| foot_t_v (V) | 1.088 | 0.883 | |
+| foot_f_v (V) | 1.088 | 0.883 | |
+| foot_s_v (V) | 1.088 | 0.884 | |
+| droop_a1_pct | 1.673 | 1.435 | |
+| droop_a0_pct | 1.942 | 1.761 | |
+| droop_b1_pct | 0.021 | 0.009 | |
+| droop_b0_pct | 0.011 | 0.009 | |
+| droop_pct | 1.942 | 1.761 | 10 |
 
-| Net | C at tt (fF) | C at ss (fF) |
-|---|---|---|
-| Y_T, Y_F | 1.161, 1.161 | 1.203, 1.203 |
-| DYN_T, DYN_F | 2.639, 2.638 | 2.695, 2.694 |
-| NT, NF, NS | 0.709, 0.709, 1.462 | 0.741, 0.741, 1.543 |
-| FOOT_T, FOOT_F, FOOT_S | 0.409, 0.409, 0.819 | 0.429, 0.429, 0.875 |
+The net capacitances follow. The wiring figures are sums of the extracted capacitors and are the same at both corners.
 
-The energy spread is far above its noise at both corners, and the per-cycle lines show where it comes from. The cycles split into two groups by B. At tt every vector with B = 0 draws 47.2 to 47.5 fJ and raises Y_F after 191 ps, while every vector with B = 1 draws 49.2 to 49.8 fJ and raises its output after 229 to 231 ps (at ss 39.0 to 39.3 fJ against 42.6 to 43.1 fJ, and 345 ps against 459 to 463 ps). The B = 0 path discharges through NS and the 0.84 um FOOT_S footer, and the B = 1 paths through NT or NF and a 0.42 um footer. delay_mismatch_pct compares only the worst delay of each rail, so it passes although Y_F's delay depends on B by 40 ps at tt.
+| Net | C at tt (fF) | C at ss (fF) | Wiring (fF) |
+|---|---|---|---|
+| Y_T | 2.014 | 2.115 | 0.589 |
+| Y_F | 2.012 | 2.113 | 0.587 |
+| DYN_T | 6.861 | 7.019 | 3.589 |
+| DYN_F | 6.813 | 6.970 | 3.540 |
+| NT | 2.228 | 2.344 | 0.994 |
+| NF | 2.220 | 2.337 | 0.987 |
+| NS | 2.404 | 2.520 | 1.172 |
+| FOOT_T | 1.715 | 1.853 | 0.504 |
+| FOOT_F | 1.714 | 1.853 | 0.503 |
+| FOOT_S | 1.704 | 1.843 | 0.493 |
+
+The per-cycle lines of the 16 ordered pairs are below, with energies in fJ and delays in ps. Cycles 17 to 22, the noise cycles, are in the same logs.
+
+| Cycle | Pair | Output | tt energy | tt precharge | tt evaluate | tt delay | ss energy | ss precharge | ss evaluate | ss delay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 00 to 00 | Y_F | 83.958 | 41.175 | 42.783 | 347.8 | 72.784 | 33.169 | 39.614 | 723.8 |
+| 2 | 00 to 01 | Y_F | 83.706 | 40.071 | 43.635 | 344.1 | 72.553 | 32.270 | 40.283 | 716.9 |
+| 3 | 01 to 00 | Y_F | 83.777 | 40.997 | 42.779 | 347.8 | 72.626 | 33.011 | 39.616 | 723.8 |
+| 4 | 00 to 10 | Y_F | 84.288 | 40.874 | 43.414 | 350.4 | 73.011 | 32.920 | 40.091 | 728.5 |
+| 5 | 10 to 00 | Y_F | 85.474 | 42.676 | 42.798 | 347.8 | 73.955 | 34.333 | 39.623 | 723.8 |
+| 6 | 00 to 11 | Y_T | 84.464 | 40.086 | 44.378 | 347.5 | 73.115 | 32.286 | 40.828 | 723.4 |
+| 7 | 11 to 01 | Y_F | 85.328 | 41.678 | 43.650 | 344.2 | 73.857 | 33.564 | 40.293 | 716.9 |
+| 8 | 01 to 01 | Y_F | 83.847 | 40.221 | 43.627 | 344.3 | 72.668 | 32.386 | 40.282 | 716.9 |
+| 9 | 01 to 10 | Y_F | 84.323 | 40.904 | 43.419 | 350.4 | 73.040 | 32.947 | 40.092 | 728.5 |
+| 10 | 10 to 01 | Y_F | 85.430 | 41.786 | 43.644 | 344.2 | 73.917 | 33.624 | 40.292 | 716.8 |
+| 11 | 01 to 11 | Y_T | 84.486 | 40.117 | 44.369 | 347.6 | 73.151 | 32.322 | 40.829 | 723.4 |
+| 12 | 11 to 10 | Y_F | 84.429 | 41.021 | 43.408 | 350.5 | 73.116 | 33.025 | 40.091 | 728.6 |
+| 13 | 10 to 10 | Y_F | 84.545 | 41.127 | 43.417 | 350.4 | 73.184 | 33.095 | 40.089 | 728.6 |
+| 14 | 10 to 11 | Y_T | 84.609 | 40.248 | 44.361 | 347.6 | 73.219 | 32.395 | 40.824 | 723.4 |
+| 15 | 11 to 11 | Y_T | 84.446 | 40.085 | 44.361 | 347.6 | 73.107 | 32.284 | 40.823 | 723.4 |
+| 16 | 11 to 00 | Y_F | 85.295 | 42.498 | 42.797 | 347.8 | 73.838 | 34.215 | 39.623 | 723.8 |
+
+The energy spread of the extracted cell (energy_ned_pct 2.09% at tt and 1.92% at ss) is 15 times its noise at tt and 18 times at ss, so it belongs to the cell. The sizing study (benches/DRP_AND2_1_sizing.md) gives 0.15% and 0.13% for the schematic with estimated diffusion. The spread has two parts. The evaluate half depends only on the arriving vector, within 0.02 fJ at tt: 42.78 fJ for (0,0), 43.41 fJ for (1,0), 43.64 fJ for (0,1) and 44.37 fJ for (1,1). The precharge half is highest in the four cycles in which A goes from 1 to 0 (41.68 to 42.68 fJ at tt, against 40.07 to 41.18 fJ in the other twelve). These four cycles draw the four highest energies at both corners.
+
+Of the probed nets, NS differs most from its twins. It carries 2.40 fF against 2.23 fF on NT and 2.22 fF on NF, and its wiring is 1.17 fF against 0.99 fF. DYN_T carries 0.05 fF more than DYN_F, which is its extra wiring. Y_T and Y_F, NT and NF, and FOOT_T and FOOT_F agree within 0.01 fF. NS is discharged in every cycle, so its excess adds the same energy to every vector. The hand estimate, which is built from these capacitances, varies by only 0.19 fJ between vectors (see Energy hand check), against 1.77 fJ measured. The bench does not probe the input nets, ND or FOOT_D, so it does not locate the coupling that makes the spread.
+
+The delay of Y_F depends on the path: at tt 344.1 to 344.3 ps through NF for (0,1), 347.8 ps through NS for (0,0) and 350.4 to 350.5 ps through NS for (1,0), against 347.5 to 347.6 ps for Y_T through NT. delay_mismatch_pct compares only the worst delay of each output, so it reads 0.82% while Y_F alone spans 6.4 ps at tt and 11.8 ps at ss.
+
+In the keeper bench the A sets droop by 1.4% to 1.9%, and the B sets by at most 0.02%. Every stack node is precharged, so no node low from an earlier cycle shares charge with a held dynamic node. An A set discharges NT or NF and NS in the hold, and the sizing study shows no such droop on the schematic. The droop is therefore reasoned to come through the extracted coupling between these nodes and the dynamic nodes, which neither bench measures. It stays far below the 10% limit.
 
 ## Energy hand check
 
-The hand check uses the net capacitances that the bench measures, so on the extracted netlist it contains the extracted wiring and diffusion, and on the schematic it contains the device capacitance only. Every net that swings from 0 to vdd draws C x vdd^2 from VPWR in one cycle. The footer nodes are charged during precharge only to vdd minus a threshold, through the A device from a precharged stack node, so each draws C x vdd x V, with V the footer's voltage at the CLK rise. The function `cv2_energy_fj` in the script computes this, and tests/test_balance_bench.py checks it against hand figures.
+The hand check uses the net capacitances that the bench measures, so on the extracted netlist it contains the extracted wiring and diffusion, and on the schematic it contains the device capacitance only. Every net that swings from 0 to vdd draws C x vdd^2 from VPWR in one cycle. The footer nodes are charged during precharge only to vdd minus a threshold, through the A device from a precharged stack node, so each draws C x vdd x V, with V the footer's voltage at the CLK rise. The function `cv2_energy_fj` in the script computes this, and tests/test_balance_bench.py checks it against hand figures. The bench prints one C x vdd^2 line per vector:
 
-For (A,B) = (1,1) at tt on the schematic:
+| Vector (A,B) | tt (fJ) | ss (fJ) |
+|---|---|---|
+| (0,0) | 66.469 | 53.711 |
+| (0,1) | 66.469 | 53.711 |
+| (1,0) | 66.493 | 53.730 |
+| (1,1) | 66.656 | 53.859 |
+
+For (A,B) = (1,1) at tt on the extracted netlist, the estimate is made up as follows, from the capacitances and footer voltages in Results:
 
 | Net | C (fF) | Swing (V) | Energy (fJ) |
 |---|---|---|---|
-| DYN_T | 2.639 | 1.8 | |
-| Y_T and its 5 fF load | 6.161 | 1.8 | |
-| NT | 0.709 | 1.8 | |
-| NS | 1.462 | 1.8 | |
-| full-swing nets together | 10.970 | 1.8 | 35.54 |
-| FOOT_T | 0.409 | 1.136 | 0.84 |
-| FOOT_S | 0.819 | 1.115 | 1.64 |
-| total | | | 38.02 |
+| DYN_T | 6.861 | 1.8 | 22.23 |
+| NT | 2.228 | 1.8 | 7.22 |
+| NS | 2.404 | 1.8 | 7.79 |
+| Y_T and its 5 fF load | 7.014 | 1.8 | 22.72 |
+| FOOT_T | 1.715 | 1.088 | 3.36 |
+| FOOT_S | 1.704 | 1.088 | 3.34 |
+| total | | | 66.66 |
 
-The other three vectors give the same 38.02 fJ within 0.01 fJ, and the simulated mean is 48.41 fJ, so C x vdd^2 accounts for 79% of the energy. The bench splits the simulated energy into its precharge and evaluate halves, which shows where the other 10.39 fJ is drawn:
+Cycle 15 (11 to 11) restores and charges the nets of (1,1) in both halves, so it is the cycle to compare with. It draws 84.446 fJ, and the estimate accounts for 79% of it.
 
-| Half | Simulated (fJ) | C x vdd^2 (fJ) | Excess (fJ) |
+| Half | Simulated, cycle 15 (fJ) | C x vdd^2 (fJ) | Simulated minus estimate (fJ) |
 |---|---|---|---|
-| precharge (DYN_T, NT, NS, FOOT_T and FOOT_S charged) | 20.15 | 18.06 | 2.09 |
-| evaluate (Y_T and its load charged) | 28.26 | 19.96 | 8.30 |
+| precharge (DYN_T, NT, NS, FOOT_T and FOOT_S charged) | 40.085 | 43.93 | -3.85 |
+| evaluate (Y_T and its load charged) | 44.361 | 22.72 | 21.64 |
 
-The following parts of the excess were measured:
+The following was measured:
 
-- The clock alone draws 0.06 fJ per cycle (energy_clock_fj), so clock feedthrough through the precharge gates is not part of the excess.
-- The evaluate excess follows the evaluate time. Vectors with B = 1 evaluate about 40 ps later than those with B = 0 at tt and draw 29.5 to 29.8 fJ in evaluate against 26.85 fJ, although they swing the same capacitance.
-- The precharge energy depends on the arriving B rail. Vectors with B = 1 draw 19.7 to 20.0 fJ in precharge against 20.4 to 20.7 fJ for B = 0. B_T drives two gates (XMNBT_T and XMNBT_F) and B_F one, and a rising input pushes charge through the gate overlap into the precharged nodes and back into VPWR.
+- The clock alone draws 0.21 fJ per cycle at tt (energy_clock_fj), so clock feedthrough is a small part of either half.
+- The evaluate half draws about twice the C x vdd^2 of Y_T and its load, and it depends on the arriving vector (42.78 to 44.37 fJ at tt) while the estimate varies by 0.19 fJ.
+- The evaluate energy does not follow the delay. (0,1) is the fastest vector at 344.1 ps and (0,0) draws the least at 347.8 ps.
+- The precharge half is 3.85 fJ below its estimate.
 
-The following parts were not measured separately. They are reasoned from the circuit:
+The following was not measured separately and is reasoned from the circuit:
 
-- In evaluate, the keeper of the falling node is on until its output has risen, so it fights the pull-down network for most of the delay. The cross-coupled device of the falling node stays off, because its gate is on the node that stays high, and the other node's keeper and cross-coupled device carry no current while that node stays at vdd. The output inverter conducts through both devices while the dynamic node passes mid-rail. These two currents make up most of the 8.30 fJ, and the link to the evaluate time points to the keeper fight as the larger of them.
-- In precharge, the output inverter conducts again while the dynamic node rises through the precharge pfet and the output falls. This short-circuit current raises the precharge energy and the input coupling above lowers it.
-- In both halves, the AC method counts the coupling between two nets that switch in the same cycle as if one of them stood still, so the hand figure is off by that coupling's share in either direction.
+- In evaluate, the keeper of the falling node is on until its output has risen, so it fights the pull-down stack for most of the 348 ps. The output inverter conducts through both devices while the dynamic node passes mid-rail. These two currents are taken to make up most of the 21.64 fJ. The other node's keeper and cross-coupled pfet carry no current while that node stays at vdd.
+- In precharge, the AC method counts the coupling between two nets that rise together (DYN_T and NT, NT and FOOT_T, NS and FOOT_S, and their wiring) once on each net, although no charge crosses it when both rise, so the estimate is too high by that share. The arriving inputs also couple charge into the precharged nodes, which lowers the energy drawn. The output inverter's short-circuit current while the dynamic node rises raises it. Which of these dominates was not measured.
+
+## Keeper fault
+
+tests/faults/and2_keeper_length.patch draws the true keeper XMPKP_T with L = 0.18 um instead of 0.15 um, which makes it weaker and gives Y_T more gate capacitance than Y_F. The figures below come from runs of `signoff sim signoff/drp272.toml and2_keeper --corner tt|ss` and `signoff sim signoff/drp272.toml and2_balance --corner tt|ss` on a copy of f744751 with the patch applied and the cell rebuilt.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| droop_pct | 1.94 | 1.77 | 10 |
+| cap_mismatch_pct | 4.98 | 4.70 | 2.99 |
+| delay_mismatch_pct | 2.75 | 8.23 | 1.99 |
+| dyn_mismatch_pct | 1.40 | 1.39 | 2.99 |
+| energy_ned_pct | 2.71 | 6.13 | 1 (stretch) |
+
+The weaker keeper leaves the droop where the design has it (Results), because no stack node shares charge with a held dynamic node. The fault shows instead on Y_T, whose capacitance and delay now differ from Y_F's by more than their limits. In signoff's fault check of the signoff run above, the entry and2_keeper_length (fails = spec:and2_keeper) is therefore not caught and stands in signoff/pending, and the entry and2_keeper_length_cap (fails = spec:and2_cap_balance) applies the same patch and is caught.
 
 ## Limits
 

@@ -1,6 +1,6 @@
 # DRP_AND2_1 sizing study
 
-DRP_AND2_1 is drawn from the schematic in cells/DRP_AND2_1.spice. Every path from a dynamic node to ground passes one device of each input pair. The true stack is B_T over A_T through NT, and the false network is B_T over A_F through NF in parallel with B_F over either rail of A through NS. NT, NF and NS are precharged with DYN_T and DYN_F while CLK is low, and each stack has its own 0.84 um footer (FOOT_T, FOOT_F and FOOT_S). The three stacks carry the same devices, because NT and NF each get an off device (XMNDX_T, XMNDX_F) to match the two A devices on NS. XMNDM_T copies the B_F stack onto DYN_T: it is gated by B_F onto ND, which is precharged and never discharged, with two off devices to FOOT_D. DYN_T and the B_F pin therefore see what DYN_F sees. Every pfet is pfet_01v8_hvt.
+DRP_AND2_1 is drawn from the schematic in cells/DRP_AND2_1.spice. Every path from a dynamic node to ground passes one device of each input pair. The true stack is B_T over A_T through NT, and the false network is B_T over A_F through NF in parallel with B_F over either rail of A through NS. NT, NF and NS are precharged with DYN_T and DYN_F while CLK is low, and each stack has its own 0.84 um footer (FOOT_T, FOOT_F and FOOT_S). The three stacks carry the same devices, because NT and NF each get an off device (XMNDX_T, XMNDX_F) to match the two A devices on NS. A fourth stack copies the B_F stack onto DYN_T. XMNDM_T is gated by B_F onto ND, which is precharged and never discharged, and ND reaches its own footer (FOOT_D) through two off devices, XMNDS_T and XMNDS_F, whose gates and sources are on FOOT_D. DYN_T and the B_F pin therefore see what DYN_F sees. The cell has 30 devices. Every pfet is pfet_01v8_hvt.
 
 | Output | Function |
 |---|---|
@@ -36,7 +36,7 @@ The size options take one or more values and run every combination. A size that 
 A run line reads as follows:
 
 ```
-PASS cell         tt wpinv 0.84 wpre 0.42 lkeep 0.15: 30 devices, Y_T 213.3 ps, Y_F 213.3 ps, mismatch 0.01%, E 56.81-56.82 fJ, NED 0.02%, NSD 0.01%, droop 0.00%, NT 1.80 to 1.80 V, NF 1.80 to 1.80 V, NS 1.80 to 1.80 V, ND 1.80 to 1.80 V, FOOT_T -0.22 to 1.10 V, FOOT_F -0.22 to 1.10 V, FOOT_S 1.10 to 1.10 V, FOOT_D -0.22 to -0.22 V
+PASS cell         tt wpinv 0.84 wpre 0.42 lkeep 0.15: 30 devices, Y_T 213.3 ps, Y_F 213.3 ps, mismatch 0.01%, E 56.80-56.88 fJ, NED 0.15%, NSD 0.03%, droop 0.00%, NT 1.80 to 1.80 V, NF 1.80 to 1.80 V, NS 1.80 to 1.80 V, ND 1.80 to 1.80 V, FOOT_T -0.22 to 1.10 V, FOOT_F -0.22 to 1.10 V, FOOT_S 1.10 to 1.10 V, FOOT_D -0.21 to -0.19 V
 ```
 
 A failed run starts with FAIL, lists what failed after a bar and names its log.
@@ -99,7 +99,7 @@ The figures are taken over cycles 1 to 16.
 
 ## Results
 
-The table comes from `python3 benches/DRP_AND2_1_sizing.py`, and every run passes. Each candidate runs at its own sizes, so shared has 0.42 um inverter pfets and every other candidate has 0.84 um.
+The table comes from `python3 benches/DRP_AND2_1_sizing.py`, run on the work tree that became commit f744751, except the no_hold rows, which come from `python3 benches/DRP_AND2_1_sizing.py --topology no_hold` after no_hold.spice was made again from the cell. Every run passes. Each candidate runs at its own sizes, so shared has 0.42 um inverter pfets and every other candidate has 0.84 um.
 
 | Candidate | Corner | Devices | Y_T (ps) | Y_F (ps) | Mismatch (%) | Energy (fJ) | NED (%) | NSD (%) | Droop (%) | Stack and footer nodes at CLK rise (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -115,12 +115,12 @@ The table comes from `python3 benches/DRP_AND2_1_sizing.py`, and every run passe
 | split_footer | ss | 24 | 544.0 | 544.0 | 0.01 | 47.59-52.20 | 9.24 | 4.40 | 0.01 | NT 1.60, NF 1.60, NS 1.60, FOOT_T -0.22 to 0.92, FOOT_F -0.22 to 0.92, FOOT_S 0.89 |
 | balanced | tt | 26 | 213.1 | 213.1 | 0.03 | 56.52-57.20 | 1.19 | 0.42 | 0.01 | NT 1.80, NF 1.80, NS 1.80, FOOT_T -0.22 to 1.10, FOOT_S 1.10, FOOT_F -0.22 to 1.10 |
 | balanced | ss | 26 | 394.3 | 394.3 | 0.00 | 47.79-48.32 | 1.09 | 0.38 | 0.01 | NT 1.60, NF 1.60, NS 1.60, FOOT_T -0.21 to 0.89, FOOT_S 0.89, FOOT_F -0.21 to 0.89 |
-| no_hold | tt | 28 | 195.9 | 196.0 | 0.03 | 53.76-53.78 | 0.03 | 0.01 | 0.00 | NT 1.80, NF 1.80, NS 1.80, ND 1.80, FOOT_T -0.22 to 1.10, FOOT_F -0.22 to 1.10, FOOT_S 1.10, FOOT_D -0.22 |
-| no_hold | ss | 28 | 358.5 | 358.8 | 0.07 | 45.33-45.35 | 0.05 | 0.01 | 0.00 | NT 1.60, NF 1.60, NS 1.60, ND 1.60, FOOT_T -0.21 to 0.89, FOOT_F -0.21 to 0.89, FOOT_S 0.89, FOOT_D -0.20 |
-| cell | tt | 30 | 213.3 | 213.3 | 0.01 | 56.81-56.82 | 0.02 | 0.01 | 0.00 | NT 1.80, NF 1.80, NS 1.80, ND 1.80, FOOT_T -0.22 to 1.10, FOOT_F -0.22 to 1.10, FOOT_S 1.10, FOOT_D -0.22 |
-| cell | ss | 30 | 394.4 | 394.6 | 0.06 | 47.96-47.99 | 0.05 | 0.01 | 0.00 | NT 1.60, NF 1.60, NS 1.60, ND 1.60, FOOT_T -0.21 to 0.89, FOOT_F -0.21 to 0.89, FOOT_S 0.89, FOOT_D -0.20 |
+| no_hold | tt | 28 | 196.0 | 196.0 | 0.01 | 53.76-53.83 | 0.13 | 0.03 | 0.00 | NT 1.80, NF 1.80, NS 1.80, ND 1.80, FOOT_T -0.22 to 1.10, FOOT_F -0.22 to 1.10, FOOT_S 1.10, FOOT_D -0.21 to -0.19 |
+| no_hold | ss | 28 | 358.8 | 358.7 | 0.02 | 45.33-45.39 | 0.15 | 0.03 | 0.00 | NT 1.60, NF 1.60, NS 1.60, ND 1.60, FOOT_T -0.21 to 0.89, FOOT_F -0.21 to 0.89, FOOT_S 0.89, FOOT_D -0.20 to -0.18 |
+| cell | tt | 30 | 213.3 | 213.3 | 0.01 | 56.80-56.88 | 0.15 | 0.03 | 0.00 | NT 1.80, NF 1.80, NS 1.80, ND 1.80, FOOT_T -0.22 to 1.10, FOOT_F -0.22 to 1.10, FOOT_S 1.10, FOOT_D -0.21 to -0.19 |
+| cell | ss | 30 | 394.6 | 394.7 | 0.02 | 47.97-48.03 | 0.13 | 0.03 | 0.00 | NT 1.60, NF 1.60, NS 1.60, ND 1.60, FOOT_T -0.21 to 0.89, FOOT_F -0.21 to 0.89, FOOT_S 0.89, FOOT_D -0.20 to -0.18 |
 
-A node shown with one voltage had the same value, to 10 mV, at every CLK rise. A precharged stack node starts every evaluate phase at vdd. A footer node is charged through its stack to about 1.1 V at tt when its A device turns on during precharge. When no A device on it is on, it keeps the -0.22 V that the CLK fall couples into it through the footer's gate, which is why FOOT_T and FOOT_F span both values and FOOT_D, which no stack ever reaches, stays at -0.22 V.
+A node shown with one voltage had the same value, to 10 mV, at every CLK rise. A precharged stack node starts every evaluate phase at vdd. A footer node is charged through its stack to about 1.1 V at tt when its A device turns on during precharge. When no A device on it is on, it keeps the -0.22 V that the CLK fall couples into it through the footer's gate, which is why FOOT_T and FOOT_F span both values. No stack discharges ND, so FOOT_D stays below 0 V, between -0.21 and -0.19 V at tt.
 
 ## What each candidate shows
 
@@ -134,35 +134,35 @@ A node shown with one voltage had the same value, to 10 mV, at every CLK rise. A
 
 **split_footer.** The 0.42 um footers make the paths through NT and NF slower than the path through NS and its 0.84 um footer. At tt a B = 1 cycle, which discharges through NT or NF, rises in 264.1 ps, and a B = 0 cycle, through NS, in 219.5 ps. The mismatch figure compares only the worst rise of each output, and both worst rises pass a narrow footer, so it reads 0.01% although the two paths differ by 45 ps. The energy follows the path and therefore B, not A: a B = 1 cycle takes 58.9 to 59.2 fJ at tt and a B = 0 cycle 56.2 to 56.5 fJ, which gives a NED of 5.2% at tt and 9.2% at ss.
 
-**balanced.** Equal footers and stacks bring the mismatch to 0.03% at tt and 0.00% at ss. The spread left (NED 1.19% and 1.09%) follows B alone: at tt a B = 1 cycle takes 0.34 fJ less than a B = 0 cycle, and a cycle after B = 1 takes 0.33 fJ more than a cycle after B = 0. B_T drives two gates (XMNBT_T and XMNBT_F) and B_F one (XMNBF_F), since XMNDM_T has its gate on VGND. The cell gates XMNDM_T with B_F onto ND and brings NED down to 0.02%.
+**balanced.** Equal footers and stacks bring the mismatch to 0.03% at tt and 0.00% at ss. The spread left (NED 1.19% and 1.09%) follows B alone: at tt a B = 1 cycle takes 0.34 fJ less than a B = 0 cycle, and a cycle after B = 1 takes 0.33 fJ more than a cycle after B = 0. B_T drives two gates (XMNBT_T and XMNBT_F) and B_F one (XMNBF_F), since XMNDM_T has its gate on VGND. The cell gates XMNDM_T with B_F onto ND, which brings NED down to 0.15% at tt and 0.13% at ss.
 
-**no_hold.** Without the cross-coupled pair the study finds no rise in the mismatch, which is 0.03% at tt and 0.07% at ss against 0.01% and 0.06% for the cell. The cell with the pair is 17 ps slower at tt, 36 ps slower at ss and draws about 3 fJ more per cycle, and none of the study's figures is better with the pair. Whether the pair is worth its cost has to be shown on the extracted cell or on a bench that disturbs the dynamic node that stays high.
+**no_hold.** This candidate is the cell without its cross-coupled pair. Its mismatch is 0.01% at tt and 0.02% at ss, the same as the cell's, and its NED is 0.13% and 0.15% against 0.15% and 0.13%. The cell is 17 ps slower at tt, 36 ps slower at ss and draws about 3 fJ more per cycle at tt. None of the study's figures is better with the pair. Whether the pair is worth its cost has to be shown on the extracted cell or on a bench that disturbs the dynamic node that stays high.
 
-**cell.** The energy per cycle varies by 0.02% at tt and 0.05% at ss, the two outputs rise within 0.2 ps of each other and no partial set droops a dynamic node. It costs 30 devices against 22 for one_footer.
+**cell.** The energy per cycle varies by 0.15% at tt and 0.13% at ss, the two outputs rise within 0.1 ps of each other and no partial set droops a dynamic node. It costs 30 devices against 22 for one_footer. The run folder of the cell at tt from the keeper-length run below (build/sizing/cell_tt_wpinv0.84_wpre0.42_lkeep0.15/ngspice.log) shows where the spread comes from. Cycle 1, the first counted cycle, draws 56.884 fJ, and the other 15 cycles draw 56.799 to 56.823 fJ, which is 0.04% of the mean. FOOT_D is at 0.016 V at the CLK rise of the warm-up cycle and between -0.21 and -0.19 V from cycle 1 on. Whether FOOT_D's settling is what raises cycle 1 was not examined.
 
 ## Sweep
 
-The table comes from `python3 benches/DRP_AND2_1_sizing.py --sweep`. It varies one size at a time on the cell, and every run passes. The second row is the schematic as it stands.
+The table comes from `python3 benches/DRP_AND2_1_sizing.py --sweep`, run on the work tree that became commit f744751. It varies one size at a time on the cell, and every run passes. The second row is the schematic as it stands.
 
 | Inverter pfet W (um) | Precharge W (um) | Keeper L (um) | tt Y_T (ps) | tt Y_F (ps) | tt mismatch (%) | tt energy (fJ) | tt NED (%) | ss Y_T (ps) | ss Y_F (ps) | ss mismatch (%) | ss NED (%) | Droop tt / ss (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.42 | 0.42 | 0.15 | 282.1 | 282.1 | 0.01 | 58.15-58.16 | 0.02 | 546.2 | 546.4 | 0.03 | 0.03 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 0.15 | 213.3 | 213.3 | 0.01 | 56.81-56.82 | 0.02 | 394.4 | 394.6 | 0.06 | 0.05 | 0.00 / 0.00 |
-| 1.26 | 0.42 | 0.15 | 196.6 | 196.7 | 0.02 | 58.13-58.15 | 0.02 | 369.8 | 369.8 | 0.01 | 0.04 | 0.00 / 0.00 |
-| 0.84 | 0.55 | 0.15 | 215.1 | 215.1 | 0.01 | 57.17-57.20 | 0.04 | 398.3 | 398.5 | 0.06 | 0.05 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 0.18 | 209.9 | 209.9 | 0.01 | 56.24-56.26 | 0.03 | 371.0 | 371.1 | 0.04 | 0.05 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 0.5 | 182.3 | 182.3 | 0.00 | 52.06-52.07 | 0.03 | 440.6 | 440.7 | 0.04 | 0.04 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 1 | 191.6 | 191.6 | 0.01 | 54.82-54.84 | 0.03 | 317.2 | 317.2 | 0.01 | 0.03 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 2 | 224.0 | 224.0 | 0.00 | 63.06-63.09 | 0.04 | 368.1 | 368.2 | 0.02 | 0.02 | 0.00 / 0.00 |
-| 0.84 | 0.42 | 8 | 428.9 | 428.9 | 0.00 | 112.94-112.96 | 0.01 | 677.4 | 677.4 | 0.01 | 0.20 | 0.01 / 0.25 |
+| 0.42 | 0.42 | 0.15 | 282.1 | 282.1 | 0.00 | 58.15-58.22 | 0.13 | 546.2 | 546.4 | 0.04 | 0.16 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 0.15 | 213.3 | 213.3 | 0.01 | 56.80-56.88 | 0.15 | 394.6 | 394.7 | 0.02 | 0.13 | 0.00 / 0.00 |
+| 1.26 | 0.42 | 0.15 | 196.7 | 196.7 | 0.00 | 58.14-58.21 | 0.13 | 369.9 | 369.8 | 0.00 | 0.14 | 0.00 / 0.00 |
+| 0.84 | 0.55 | 0.15 | 215.1 | 215.1 | 0.01 | 57.18-57.25 | 0.13 | 398.4 | 398.5 | 0.02 | 0.15 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 0.18 | 209.9 | 209.9 | 0.00 | 56.24-56.32 | 0.14 | 371.0 | 371.1 | 0.03 | 0.14 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 0.5 | 182.3 | 182.3 | 0.00 | 52.06-52.13 | 0.14 | 440.7 | 440.8 | 0.02 | 0.13 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 1 | 191.6 | 191.6 | 0.01 | 54.82-54.90 | 0.15 | 317.2 | 317.2 | 0.01 | 0.14 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 2 | 224.0 | 224.0 | 0.00 | 63.06-63.14 | 0.13 | 368.1 | 368.2 | 0.02 | 0.13 | 0.00 / 0.00 |
+| 0.84 | 0.42 | 8 | 428.9 | 429.0 | 0.02 | 112.94-113.02 | 0.07 | 677.4 | 677.7 | 0.04 | 0.20 | 0.01 / 0.25 |
 
-The second finger of the inverter pfet (0.84 um) gains 69 ps at tt and 152 ps at ss over one finger, and a third finger gains only 17 ps and 25 ps more. A precharge width of 0.55 um adds 2 to 4 ps. No size moves the mismatch or NED above 0.2%. Between L 0.15 and 1 um the keeper moves the delay up and down rather than in one direction (at ss 394, 371, 441 and 317 ps for 0.15, 0.18, 0.5 and 1 um), and the cause was not examined. At 8 um the keeper's gate loads each output, which roughly doubles the energy and the delay.
+The second finger of the inverter pfet (0.84 um) gains 69 ps at tt and 152 ps at ss over one finger, and a third finger gains only 17 ps and 25 ps more. A precharge width of 0.55 um adds 2 to 4 ps. No size moves the mismatch or NED above 0.2%. Between L 0.15 and 1 um the keeper moves the delay up and down rather than in one direction (Y_F at ss 394.7, 371.1, 440.8 and 317.2 ps for 0.15, 0.18, 0.5 and 1 um), and the cause was not examined. At 8 um the keeper's gate loads each output, which roughly doubles the energy and the delay.
 
 ## Keeper length and droop
 
 The cell's droop stays near zero at any keeper L, at most 0.25% (8 um at ss), because the stack nodes are precharged and leave nothing low for a dynamic node to share its charge with. A keeper drawn with too long an L therefore cannot fail a droop bench on this cell. It shows instead as delay and energy, 428.9 ps against 213.3 ps and twice the energy per cycle at 8 um and tt.
 
-split shows what the keeper L does when a stack node is left low. The droop in a partial set is a charge-sharing step between a dynamic node and NS, and the keeper is on while its output is low. A longer L makes the keeper weaker, and it also adds the keeper's gate-to-channel capacitance to the dynamic node, which makes the step smaller. The split columns come from `python3 benches/DRP_AND2_1_sizing.py --topology split --lkeep 0.15 0.18 0.5 1 2 8`, and the cell columns from the sweep.
+split shows what the keeper L does when a stack node is left low. The droop in a partial set is a charge-sharing step between a dynamic node and NS, and the keeper is on while its output is low. A longer L makes the keeper weaker, and it also adds the keeper's gate-to-channel capacitance to the dynamic node, which makes the step smaller. The table comes from `python3 benches/DRP_AND2_1_sizing.py --topology cell --topology split --lkeep 0.15 0.18 0.5 1 2 8`, run again on commit f744751 for this document. Every run passes, and its cell figures are the same as the sweep's.
 
 | Keeper L (um) | split droop tt (%) | split droop ss (%) | cell droop tt (%) | cell droop ss (%) |
 |---|---|---|---|---|
@@ -183,11 +183,12 @@ tests/test_sizing_study.py checks the study's parsing, judging and candidate fil
 
 ## How the figures were made
 
-Every figure above was made by the commands below, run on the work tree on top of commit 6ea5fa8 (`git rev-parse --short HEAD`), with cells/DRP_AND2_1.spice at blob ad2d081 (`git hash-object cells/DRP_AND2_1.spice`). The tree held uncommitted changes to the schematic, the function and other files at the time.
+The study and the sweep were run on the work tree that became commit f744751. The keeper-length run was made on a checkout of f744751 with cells/DRP_AND2_1.spice at blob 3675839 (`git hash-object cells/DRP_AND2_1.spice`). The second deck's 214.3 ps comes from a run of the test on the work tree on top of commit 6ea5fa8 and was not repeated for this version.
 
 | Command | Figures | Time on 8 cores |
 |---|---|---|
-| `python3 benches/DRP_AND2_1_sizing.py` | Results, and the per-cycle figures of split_footer, balanced and one_footer from their run folders | 44 s |
-| `python3 benches/DRP_AND2_1_sizing.py --sweep` | Sweep, and the cell columns of the keeper table | 64 s |
-| `python3 benches/DRP_AND2_1_sizing.py --topology split --lkeep 0.15 0.18 0.5 1 2 8` | split columns of the keeper table | 36 s |
-| `python3 -m pytest -q tests/test_sizing_study.py` | the second deck's 214.3 ps | 20 s |
+| `python3 benches/DRP_AND2_1_sizing.py` | Results, and the per-cycle figures of split_footer, balanced and one_footer from their run folders | not recorded |
+| `python3 benches/DRP_AND2_1_sizing.py --sweep` | Sweep | not recorded |
+| `python3 benches/DRP_AND2_1_sizing.py --topology no_hold` | the no_hold rows, on the work tree after f744751 with no_hold.spice made again from the cell | not recorded |
+| `python3 benches/DRP_AND2_1_sizing.py --topology cell --topology split --lkeep 0.15 0.18 0.5 1 2 8` | the keeper table, and the per-cycle figures of the cell | 84 s |
+| `python3 -m pytest -q tests/test_sizing_study.py` | the second deck's 214.3 ps | 20 s, at 6ea5fa8 |
