@@ -463,6 +463,15 @@ def percent(value, vdd):
     return round(100 * value / vdd, 6)
 
 
+def check_precharge(where, numbers, vdd, problems):
+    """Both outputs must be low at the end of precharge."""
+    for rail in ("t", "f"):
+        level = percent(numbers[f"pre_{rail}"], vdd)
+        if not level < LOW_PCT:
+            problems.append(f"{where} Y_{rail.upper()} at {level:.2f}% of vdd "
+                            "at the end of precharge")
+
+
 def check_outputs(where, numbers, wanted, vdd, problems, keys):
     for rail in ("t", "f"):
         level = percent(numbers[keys[rail]], vdd)
@@ -500,11 +509,7 @@ def judge(plan, log, return_code=0):
         if numbers is None:
             readable = False
             continue
-        for rail in ("t", "f"):
-            level = percent(numbers[f"pre_{rail}"], vdd)
-            if not level < LOW_PCT:
-                problems.append(f"{where} Y_{rail.upper()} at {level:.2f}% of vdd "
-                                "at the end of precharge")
+        check_precharge(where, numbers, vdd, problems)
         check_outputs(where, numbers, cycle["expected"], vdd, problems, {"t": "ev_t", "f": "ev_f"})
         if "delay" in numbers and not 0 < numbers["delay"] < PERIOD / 2 * 1e-9:
             problems.append(f"{where} delay {numbers['delay']:.4g} s outside evaluate")
@@ -530,11 +535,7 @@ def judge(plan, log, return_code=0):
         if numbers is None:
             readable = False
             continue
-        for rail in ("t", "f"):
-            level = percent(numbers[f"pre_{rail}"], vdd)
-            if not level < LOW_PCT:
-                problems.append(f"{where} Y_{rail.upper()} at {level:.2f}% of vdd "
-                                "at the end of precharge")
+        check_precharge(where, numbers, vdd, problems)
         check_outputs(where, numbers, hold["expected"], vdd, problems, {"t": "y_t", "f": "y_f"})
         droops += [100 * (vdd - numbers[f"dyn_{rail}"]) / vdd
                    for rail in ("t", "f") if not hold["expected"][rail]]
