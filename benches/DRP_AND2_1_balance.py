@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from knurlcell import spice
+
 CELL = "DRP_AND2_1"
 PORTS = ["a_t", "a_f", "b_t", "b_f", "clk", "vgnd", "vnb", "vpb", "vpwr", "y_t", "y_f"]
 FOOTERS = ["foot_t", "foot_f", "foot_s"]
@@ -55,16 +57,7 @@ class BenchError(Exception):
 
 def logical_lines(text):
     """Join SPICE continuation lines and drop comments."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+    return [line.strip() for _, line in spice.logical_lines(text)]
 
 
 def expose(netlist, nets, cell=CELL):

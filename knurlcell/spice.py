@@ -45,7 +45,7 @@ def _um_to_nm(text: str, where: str) -> int:
     return round(value * 1000)
 
 
-def _lines(text: str) -> list[tuple[int, str]]:
+def logical_lines(text: str) -> list[tuple[int, str]]:
     joined: list[tuple[int, str]] = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("$")[0].rstrip()
@@ -63,7 +63,7 @@ def read_subcircuit(path: str | Path, name: str) -> Subcircuit:
     if not path.exists():
         raise SpiceError(f"{path}: schematic not found")
     found: Subcircuit | None = None
-    for number, line in _lines(path.read_text()):
+    for number, line in logical_lines(path.read_text()):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == name:
