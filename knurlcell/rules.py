@@ -20,6 +20,22 @@ class Layer:
     magic: str
 
 
+KINDS = ("width", "spacing", "enclosure", "extension", "size", "area", "length", "reach")
+LAYER_COUNT = {"width": (1, 2), "spacing": (2, 2), "enclosure": (2, 2), "extension": (2, 2),
+               "size": (1, 1), "area": (1, 1), "length": (2, 2), "reach": (2, 2)}
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    kit: str
+    kind: str
+    layers: tuple[str, ...]
+    deck: str
+    check: str
+    text: str | None
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -106,16 +122,43 @@ class RuleTable:
         if not self.layers:
             raise RuleError(f"{self.path}: no [layer.*] entries")
 
+        # derived shapes
+        self.shapes: dict[str, tuple[str, ...]] = {}
+        for name, entry in data.get("shape", {}).items():
+            where = f"{self.path}: shape.{name}"
+            parts = entry.get("from") if isinstance(entry, dict) else None
+            if not isinstance(parts, list) or len(parts) < 2:
+                raise RuleError(f"{where}: 'from' must list two or more layers")
+            for part in parts:
+                if part not in self.layers:
+                    raise RuleError(f"{where}: unknown layer '{part}'")
+            if name in self.layers:
+                raise RuleError(f"{where}: a layer already has this name")
+            self.shapes[name] = tuple(parts)
+
         # rules
         self.rules: dict[str, int] = {}
         self.kit_names: dict[str, str] = {}
+        self.entries: dict[str, Rule] = {}
         for name, entry in data.get("rule", {}).items():
             where = f"{self.path}: rule.{name}"
             if not isinstance(entry, dict) or "value" not in entry:
                 raise RuleError(f"{where}: no value")
-            if "kit" not in entry:
-                raise RuleError(f"{where}: no kit rule name")
-            if name.endswith("_area"):
+            for key in ("kit", "kind", "layers", "deck", "check"):
+                if key not in entry:
+                    raise RuleError(f"{where}: no '{key}'")
+            kind = entry["kind"]
+            if kind not in KINDS:
+                raise RuleError(f"{where}.kind: '{kind}' is not one of {', '.join(KINDS)}")
+            layers = entry["layers"]
+            low, high = LAYER_COUNT[kind]
+            if (not isinstance(layers, list) or not low <= len(layers) <= high
+                    or not all(isinstance(layer, str) for layer in layers)):
+                raise RuleError(f"{where}.layers: a {kind} rule binds {low} to {high} layers, found {layers!r}")
+            for layer in layers:
+                if layer not in self.layers and layer not in self.shapes:
+                    raise RuleError(f"{where}.layers: unknown layer or shape '{layer}'")
+            if kind == "area":
                 # areas are in um2 and need not sit on the grid
                 value = entry["value"]
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
@@ -124,6 +167,11 @@ class RuleTable:
             else:
                 self.rules[name] = to_nm(entry["value"], f"{where}.value", self.grid)
             self.kit_names[name] = entry["kit"]
+            text = entry.get("text")
+            if text is not None and not isinstance(text, str):
+                raise RuleError(f"{where}.text: expected a string, found {text!r}")
+            self.entries[name] = Rule(name, entry["kit"], kind, tuple(layers), str(entry["deck"]),
+                                      str(entry["check"]), text)
 
         # devices
         self.devices: list[Device] = []
@@ -160,6 +208,11 @@ class RuleTable:
         if name not in self.rules:
             raise RuleError(f"{self.path}: no rule '{name}'")
         return self.rules[name]
+
+    def entry(self, name: str) -> Rule:
+        if name not in self.entries:
+            raise RuleError(f"{self.path}: no rule '{name}'")
+        return self.entries[name]
 
     def layer(self, name: str) -> Layer:
         if name not in self.layers:

@@ -7,4 +7,8 @@ gds = [65, 20]
 
 [rule.diff_space]
 kit = "difftap.3"
+kind = "spacing"
+layers = ["diff", "diff"]
+deck = "sky130A_mr.drc"
+check = "difftap.3"
 value = 0.27

@@ -1,6 +1,6 @@
 # SKY130 rules
 
-Every number that the layout generator uses comes from `rules/sky130.toml`. Each design rule in it carries the kit's rule name and the value as the kit encodes it, and each value was read from the kit's own decks under `$PDK_ROOT/sky130A`. If you need a new number, add it to the table with its source rather than writing it into generator code.
+Every number that the layout generator uses comes from `rules/sky130.toml`. Each design rule in it carries the kit's rule name, its kind, the layers it binds and the deck line that backs its value. The unit test `tests/test_kit_deck.py` reads the kit's decks under `$PDK_ROOT/sky130A` and compares every value with the line that its entry cites, so a value that differs from the kit by one grid step fails `make test`. If you need a new number, add it to the table with its kind, layers and deck line rather than writing it into generator code.
 
 ## Table layout
 
@@ -8,11 +8,12 @@ Every number that the layout generator uses comes from `rules/sky130.toml`. Each
 | --- | --- |
 | `grid` | Manufacturing grid, 0.005 um. Every length in the file is a multiple of it. |
 | `[layer.NAME]` | `gds` layer and datatype, `magic` type names that the .mag writer uses (empty where Magic has no drawn type), and `about`, which says how Magic produces a generated layer. |
-| `[rule.NAME]` | `kit` rule name, `value`, `about`, `magic` (the rule is in the `drc` section of the Magic tech file), `klayout` (the rule is in `sky130A_mr.drc`), and a `note` where something needs saying. |
+| `[shape.NAME]` | A derived shape that a rule binds, such as `gate` (poly over diff) or `poly_licon`, given as the drawn layers that overlap to form it. |
+| `[rule.NAME]` | `kit` rule name, `kind` (width, spacing, enclosure, extension, size, area, length or reach), `layers` (one or two drawn layers or shapes), `deck` and `check` (the deck file and the rule name as that deck writes it), `text` (a piece of the deck line, where the deck has several lines of that name), `value`, `about`, `magic` (signoff's Magic run checks the rule), `klayout` (the rule is in `sky130A_mr.drc`), and a `note` where something needs saying. |
 | `[[device]]` | Device name, kind, threshold, Magic type and the W and L range for which the kit has a model. |
 | `[template.NAME]` | Row template: height, site, rails, routing tracks and the vertical edges of nwell, implants and diffusion. |
 
-Lengths are in micrometres. Keys that end in `_area` are areas in square micrometres, so they are not grid multiples. A rule that is named after one side of a shape pair (for example `li_enclose_licon`) states the enclosure of the second shape by the first.
+Lengths are in micrometres. Rules of kind `area` are in square micrometres, so they are not grid multiples. An enclosure or extension rule lists the outer shape first (`li_enclose_licon` binds `["li1", "licon"]`), and a spacing rule lists both shapes.
 
 ## Sources
 
@@ -29,85 +30,15 @@ Lengths are in micrometres. Keys that end in `_area` are areas in square microme
 
 The Magic `drc` section declares `scalefactor 10`, so its distances are in nanometres (`270` means 0.27 um) and its areas in square nanometres (`56100` means 0.0561 um2). The `cifoutput` operations (`grow`, `bridge`, `squares-grid`) are in nanometres too, and `close` takes square nanometres.
 
-## How each rule was checked
+## How each rule is checked
 
-Each value below was found at the listed line of each deck. A dash means the deck does not check the rule.
+Each entry cites one line of `sky130A_mr.drc` (the deck that signoff runs), of `sky130A.lydrc` (the kit's fuller KLayout deck), or of the `drc` section of `sky130A.tech`. The reader in `knurlcell/kitdeck.py` finds the line by the rule name that the deck writes (the output name of a KLayout rule, the name in parentheses at the end of a Magic rule message) and, where the name occurs more than once, by the cited `text`. It takes the value from the KLayout message (and stops if the message disagrees with the number in the rule's code) or from the distance field of the Magic rule. To see every match with its line number, run:
 
-| Key | Kit rule | Value | sky130A.tech | sky130A_mr.drc | sky130A.lydrc |
-| --- | --- | --- | --- | --- | --- |
-| nwell_width | nwell.1 | 0.84 | 4084 | 271 | 212 |
-| nwell_space | nwell.2a | 1.27 | 4085 | 272 | 213 |
-| diff_width | difftap.1 | 0.15 | 4106 | 316 | 263 |
-| tap_width | difftap.1 | 0.15 | 4106 | 324 | 263 |
-| fet_width | difftap.2 | 0.42 | 4644 | - | 266 |
-| fet_width_sc | difftap.2 | 0.36 | 4646 | - | 267 |
-| diff_space | difftap.3 | 0.27 | 4118 | 327 | 268 |
-| tap_butt_length | difftap.4 | 0.29 | 4113 | - | 269 |
-| tap_butt_between | difftap.5 | 0.40 | 4182 | - | 270 |
-| butt_edge_space | difftap.7 | 0.13 | - | - | 272 |
-| nwell_enclose_pdiff | difftap.8 | 0.18 | 4142 | - | 274 |
-| ndiff_nwell_space | difftap.9 | 0.34 | 4130 | - | 275 |
-| nwell_enclose_ntap | difftap.10 | 0.18 | 4138 | - | 276 |
-| ptap_nwell_space | difftap.11 | 0.13 | 4134 | - | 277 |
-| tap_area | nsd.10b | 0.07011 | 4194 | - | - |
-| tap_reach | LU.2 | 15.0 | 4204 | - | - |
-| poly_width | poly.1a | 0.15 | 4216 | 344 | 289 |
-| poly_space | poly.2 | 0.21 | 4217 | 345 | 291 |
-| poly_diff_space | poly.4 | 0.075 | 4222 | - | 293 |
-| poly_tap_space | poly.5 | 0.055 | 4656 | - | 294 |
-| tap_gate_space | poly.6 | 0.30 | 4665 | - | 295 |
-| diff_extend_poly | poly.7 | 0.25 | 4225 | - | 296 |
-| poly_endcap | poly.8 | 0.13 | 4230 | - | 297 |
-| licon_size | licon.1 | 0.17 | 4314 | 451 | 361 |
-| licon_space | licon.2 | 0.17 | 4334 | 450 | 363 |
-| diff_enclose_licon | licon.5a | 0.04 | 4362 | - | 369 |
-| tap_licon_butt_space | licon.5b | 0.06 | 4372 | - | 370 |
-| diff_enclose_licon_end | licon.5c | 0.06 | 4377 | - | - |
-| tap_enclose_licon | licon.7 | 0.12 | 4387 | - | 373 |
-| poly_enclose_licon | licon.8 | 0.05 | 4420 | - | 374 |
-| poly_enclose_licon_end | licon.8a | 0.08 | 4422 | - | 378 |
-| polylicon_pdiff_space | licon.9 + psdm.5a | 0.235 | 4344 | - | - |
-| polylicon_psdm_space | licon.9 | 0.11 | derived from 4344 | - | - |
-| licon_gate_space | licon.11 | 0.055 | 4347 | - | 383 |
-| licon_gate_space_sc | licon.11a | 0.05 | 4349 | - | 384 |
-| difflicon_npc_space | licon.13 | 0.09 | cifoutput 1120 | 452 | 390 |
-| polylicon_diff_space | licon.14 | 0.19 | 4342 | - | 391 |
-| npc_enclose_polylicon | licon.15 | 0.10 | cifoutput 1123 | - | 392 |
-| npc_width | npc.1 | 0.27 | cifoutput 1123 | 372 | 340 |
-| npc_space | npc.2 | 0.27 | cifoutput 1123 | 373 | 341 |
-| npc_gate_space | npc.4 | 0.09 | - | - | 342 |
-| nsdm_width, psdm_width | nsd.1, psd.1 | 0.38 | cifoutput 859, 848 | 380, 410 | 346, 347 |
-| nsdm_space, psdm_space | nsd.2, psd.2 | 0.38 | cifoutput 859, 848 | 379, 409 | 348, 349 |
-| nsdm_enclose_diff, psdm_enclose_diff | nsd.5a, psd.5a | 0.125 | cifoutput 839, 832 | - | 350 |
-| nsdm_enclose_tap, psdm_enclose_tap | nsd.5b, psd.5b | 0.125 | cifoutput 839, 832 | - | 351 |
-| implant_opposite_space | nsd.7 | 0.13 | - | - | 353 |
-| nsdm_area, psdm_area | nsd.10a, psd.10b | 0.265 | - | - | 357, 358 |
-| hvtp_width | hvtp.1 | 0.38 | cifoutput 912 | 281 | 231 |
-| hvtp_space | hvtp.2 | 0.38 | cifoutput 912 | 282 | 232 |
-| hvtp_enclose_gate | hvtp.3 | 0.18 | cifoutput 912 | - | 233 |
-| hvtp_gate_space | hvtp.4 | 0.18 | 4271 (as 0.36) | - | 234 |
-| hvtp_area | hvtp.5 | 0.265 | - | - | 235 |
-| li_width | li.1 | 0.17 | 4432 | 503 | 444 |
-| li_space | li.3 | 0.17 | 4436 | 504 | 451 |
-| li_enclose_licon | li.5 | 0.08 | 4448, 4452 | 509 | 456 |
-| li_area | li.6 | 0.0561 | 4454 | 511 | 457 |
-| mcon_size | ct.1 | 0.17 | 4464 | 529 | 460 |
-| mcon_space | ct.2 | 0.19 | 4465 | 531 | 461 |
-| li_enclose_mcon | ct.4 | 0.0 | by construction | 537 | 463 |
-| m1_width | m1.1 | 0.14 | 4473 | 542 | 470 |
-| m1_space | m1.2 | 0.14 | 4474 | 547 | 475 |
-| m1_enclose_mcon | m1.4 | 0.03 | 4478 | 555 | 481 |
-| m1_enclose_mcon_end | m1.5 | 0.06 | 4480 | 575 | 491 |
-| m1_area | m1.6 | 0.083 | 4475 | 563 | 485 |
-| via_size | via.1a | 0.15 | 4502 (as 0.26) | 592 | 504 |
-| via_space | via.2 | 0.17 | 4503 (as 0.06) | 596 | 506 |
-| m1_enclose_via | via.4a | 0.055 | 4502 | 604 | 507 |
-| m1_enclose_via_end | via.5a | 0.085 | 4505 (as 0.03) | 610 | 511 |
-| m2_enclose_via | m2.4 | 0.055 | 4502 | 635 | 541 |
-| m2_enclose_via_end | m2.5 | 0.085 | 4507 (as 0.03) | 641 | 544 |
-| m2_width | m2.1 | 0.14 | 4516 | 618 | 527 |
-| m2_space | m2.2 | 0.14 | 4517 | 625 | 532 |
-| m2_area | m2.6 | 0.0676 | 4518 | 629 | 537 |
+```
+python3 -m knurlcell.kitdeck
+```
+
+Citing `sky130A_mr.drc` is preferred where its line gives the value. Most front-end rules are only in `sky130A.lydrc` or Magic, as listed under "Where the decks differ". Two rules are left out of the table because no deck line gives their value: licon.9 on its own (poly licon to psdm, 0.11, marked "not coded" in `sky130A.lydrc` and checked by Magic only as poly licon to p+ diffusion, 0.235, which is `polylicon_pdiff_space`), and ct.4 (li1 covers mcon, a rule without a distance). The generator draws li1 under every mcon by construction.
 
 Every GDS number was checked against the `calma` line of the Magic `gdsii` style and the layer name in `sky130A.lyp`, and, where the hd cells use the layer, against the hd GDS.
 
