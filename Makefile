@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 STAMP := build/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install drp272 lef placement test unit signoff clean
+.PHONY: all install drp272 lef placement test unit hvtp signoff clean
 
 all: drp272
 
@@ -29,7 +29,11 @@ placement:
 	$(PYTHON) scripts/and2_placement.py cells/DRP_AND2_1.toml
 
 unit: $(STAMP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
+
+# hvtp.3 and hvtp.4, which no deck of signoff checks
+hvtp: drp272
+	$(PYTHON) -m knurlcell.hvtp build/drp272/gds/*.gds
 
 signoff: drp272
 	@for config in $(CONFIGS); do \
@@ -39,6 +43,7 @@ signoff: drp272
 
 test: drp272
 	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory hvtp
 	$(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .gds import write_gds
 from .generator import DescriptionError, generate
-from .lef import write_lef
+from .lef import LefError, write_lef
 from .magic import MagicError, write_mag
 from .picture import write_png
 from .rules import RuleError, RuleTable
@@ -56,7 +56,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, DescriptionError, MagicError) as error:
+    except (RuleError, DescriptionError, MagicError, LefError) as error:
         print(f"knurlcell: {error}", file=sys.stderr)
         return 1
 
