@@ -55,7 +55,7 @@ Keeper droop with two early inputs
 Review of the first cell
 ------------------------
 
-The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows below are those that the redesign of the cell answers. Every figure comes from ``signoff run signoff/drp272.toml`` in ``.ci/run`` on a clean clone of commit f744751, on the extracted netlist at tt and ss, unless the row names another run.
+The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows below say where each fix is shown. Every figure comes from ``signoff run signoff/drp272.toml`` in ``.ci/run`` on a clean clone of commit f744751, on the extracted netlist at tt and ss, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,18 @@ The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows b
    * - RV4
      - The dynamic nodes are not built alike
      - Shown by the row and2_dyn_balance of ``signoff/drp272.toml``: DYN_T and DYN_F differ by 0.71% at tt and 0.69% at ss, against 8.2% at review. The F half of the layout is drawn as the mirror of the T half.
+   * - RV5
+     - The generator draws wrong device names and skips unknown tables
+     - Shown by ``tests/test_generator.py``. Every device's model is compared with the rule table's name for its kind, threshold and finger size, so an nfet of W = 0.36 um named nfet_01v8 and a pfet_01v8_lvt are refused (``test_narrow_nfet_needs_special_name``, ``test_wide_special_nfet_fails``, ``test_lvt_pfet_fails``). An unknown table such as ``[[wires]]``, an unknown key and a second ``[[pin]]`` of one net are refused with the file and place named (``test_misspelled_table_fails``, ``test_unknown_key_fails``, ``test_second_pin_of_one_net_fails``).
+   * - RV6
+     - Rule-table values are backed by a document only
+     - Shown by ``tests/test_kit_deck.py``. Every rule entry of ``rules/sky130.toml`` states its kind and layers and cites a line of ``sky130A_mr.drc``, ``sky130A.lydrc`` or ``sky130A.tech``, and the test compares each of the 76 values with its line at test time. m1_space at 0.135 or 0.145 um fails (``test_value_one_step_off_fails``), as do a rule name the deck lacks and a missing deck file.
+   * - RV7
+     - hvtp.3 and hvtp.4 are checked by no deck that signoff runs
+     - Shown by ``python3 -m knurlcell.hvtp``, which ``make test`` runs on every built cell, and by ``tests/test_hvtp.py``, where an hvtp edge 0.175 um from a gate fails on each of the four sides for both rules and 0.18 um passes. ``signoff/pending`` carries the row ``knurlcell:tool:hvtp``. DRP_AND2_1 has 14 hvt gates under one hvtp band and no standard-Vt pfet.
+   * - RV8
+     - The .mag round trip compares implants with themselves
+     - Shown by ``tests/test_mag_roundtrip.py``. A second Magic run reads the .mag without its mask hints, and every nsdm, psdm, hvtp and npc shape that Magic grows from the device types must lie inside the generator's layer, keep the kit's clearance from devices of the other kind and meet the cell edge or stay a spacing away from it. The review's 5 nm hvtp shift, planted by ``tests/faults/hvtp_shift.patch`` on a copy of the generator, fails it on the mixed-threshold test cell (``test_hvtp_shift_fault``). DRP_AND2_1 passes with no finding.
    * - RV9
      - The output pull-up is the minimum device
      - Shown by the sweep in ``benches/DRP_AND2_1_sizing.md``: the output inverter's pfet is 0.84 um (two fingers), which gains about 70 ps at tt and 150 ps at ss over 0.42 um on the schematic. The extracted worst CLK-to-output rise is 350.5 ps at tt and 728.6 ps at ss, against 379 ps and 766 ps at review.

@@ -17,6 +17,18 @@ class DescriptionError(ValueError):
 POWER = {"VPWR": ("power", "inout"), "VGND": ("ground", "inout"),
          "VPB": ("power", "inout"), "VNB": ("ground", "inout")}
 
+# Keys of each table of a placement description
+KEYS = {
+    "cell": {"name", "template", "sites"},
+    "chain": {"row", "first", "items"},
+    "gate": {"devices", "y", "x"},
+    "wire": {"layer", "net", "points", "width"},
+    "via": {"net", "at", "along", "cut"},
+    "pin": {"name", "at", "direction", "use"},
+    "label": {"name", "at", "layer"},
+}
+REQUIRED = {"pin": ("name", "at"), "label": ("name", "at")}
+
 
 def _um(value, where: str, grid: int) -> int:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -40,13 +52,14 @@ class Generator:
         except tomllib.TOMLDecodeError as error:
             raise DescriptionError(f"{self.path}: not valid TOML ({error})") from None
         self.rules = rules
+        self.check_tables()
         head = self.data.get("cell", {})
         if "name" not in head or "template" not in head or "sites" not in head:
             raise DescriptionError(f"{self.path}: [cell] needs name, template and sites")
         self.name = head["name"]
         self.template = rules.template(head["template"])
-        schematic = Path(schematic) if schematic else self.path.with_suffix(".spice")
-        self.circuit = read_subcircuit(schematic, self.name)
+        self.schematic = Path(schematic) if schematic else self.path.with_suffix(".spice")
+        self.circuit = read_subcircuit(self.schematic, self.name)
         self.site = self.template["site_width"]
         self.half = self.site // 2
         self.cell = Cell(self.name, rules, head["template"],
@@ -54,6 +67,59 @@ class Generator:
         self.placed: dict[str, dict] = {}
         self.diffs: list[tuple] = []
         self.npc: list[tuple[int, int, int, int]] = []
+
+    def check_tables(self):
+        for name, value in self.data.items():
+            if name not in KEYS:
+                if isinstance(value, list):
+                    raise DescriptionError(f"{self.path}: unknown [[{name}]]")
+                if isinstance(value, dict):
+                    raise DescriptionError(f"{self.path}: unknown [{name}]")
+                raise DescriptionError(f"{self.path}: unknown key '{name}'")
+            if name == "cell":
+                if not isinstance(value, dict):
+                    raise DescriptionError(f"{self.path}: cell must be one [cell] table")
+                entries = [("[cell]", value)]
+            else:
+                if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
+                    raise DescriptionError(f"{self.path}: {name} must be written as [[{name}]] tables")
+                entries = [(f"{name}[{index}]", entry) for index, entry in enumerate(value)]
+            for where, entry in entries:
+                for key in entry:
+                    if key not in KEYS[name]:
+                        raise DescriptionError(f"{self.path}: {where}: unknown key '{key}'")
+                for key in REQUIRED.get(name, ()):
+                    if key not in entry:
+                        raise DescriptionError(f"{self.path}: {where}: no '{key}'")
+
+    def check_models(self):
+        # Compare the model of each finger with the kit's name for its size, because
+        # Magic names every extracted finger by its own W.
+        for name, device in self.circuit.devices.items():
+            where = f"{self.schematic}: {name}"
+            fingers = self.fingers.get(name, 1)
+            if device.w % fingers:
+                continue
+            w, l = device.w // fingers, device.l
+            size = f"W {w / 1000:g} um and L {l / 1000:g} um"
+            try:
+                entry = self.rules.device(device.model)
+            except RuleError:
+                raise DescriptionError(
+                    f"{where}: model {device.model} is not a device of the rule table {self.rules.path}") from None
+            try:
+                expected = self.rules.device_name(entry.kind, entry.vt, w, l)
+            except RuleError:
+                raise DescriptionError(
+                    f"{where}: model {device.model}, but the rule table has no {entry.vt} "
+                    f"{entry.kind} of {size}") from None
+            if expected != device.model:
+                raise DescriptionError(
+                    f"{where}: model {device.model}, but the rule table names a {entry.vt} "
+                    f"{entry.kind} of {size} {expected}")
+
+    def hvt(self, name: str) -> bool:
+        return self.rules.device(self.circuit.devices[name.split(".")[0]].model).vt == "hvt"
 
     # coordinates
     def x(self, column, where: str) -> int:
@@ -75,6 +141,7 @@ class Generator:
                 if name != "-":
                     base = name.split(".")[0]
                     self.fingers[base] = self.fingers.get(base, 0) + 1
+        self.check_models()
         self.draw_frame()
         for index, chain in enumerate(self.data.get("chain", [])):
             self.draw_chain(chain, f"{self.path}: chain[{index}]")
@@ -145,7 +212,7 @@ class Generator:
             if device.w % fingers or (device.w // fingers) % self.rules.grid:
                 raise DescriptionError(f"{where}: W of {base} does not split into {fingers} fingers on the grid")
             widths.add(device.w // fingers)
-            hvt.add("hvt" in device.model)
+            hvt.add(self.hvt(base))
         if not widths:
             raise DescriptionError(f"{where}: a chain needs at least one device")
         if len(widths) != 1:
@@ -316,18 +383,10 @@ class Generator:
             cell.add("hvtp", 0, t["hvtp_bottom"], width, t["hvtp_top"])
             p_chains = []
 
-        # otherwise hvtp over each hvt chain, reaching the cell edge when near it
-        margin = self.r("hvtp_enclose_gate")
-        space = self.r("hvtp_space")
-        for row, x0, y0, x1, y1, hvt in p_chains:
-            if not hvt:
-                continue
-            left, right = x0 - margin, x1 + margin
-            if left < space:
-                left = 0
-            if width - right < space:
-                right = width
-            cell.add("hvtp", left, t["hvtp_bottom"], right, t["hvtp_top"])
+        # otherwise islands over the hvt gates
+        if p_chains:
+            for x0, y0, x1, y1 in self.hvtp_islands():
+                cell.add("hvtp", x0, y0, x1, y1)
 
         # npc as one band across the cell, so no two pads leave a gap under npc.2
         boxes = self.npc
@@ -342,11 +401,69 @@ class Generator:
                         f"{gap / 1000:g} um of the {row} diffusion at x {dx0 / 1000:g} um")
             cell.add("npc", 0, y0, width, y1)
 
+    def hvtp_islands(self) -> list[tuple[int, int, int, int]]:
+        t = self.template
+        width = self.cell.width
+        margin = self.r("hvtp_enclose_gate")
+        space = self.r("hvtp_space")
+        gates = {name: (place["x"] - place["l"] // 2, place["bottom"], place["x"] + place["l"] // 2, place["top"])
+                 for name, place in self.placed.items() if place["row"] == "p"}
+
+        # grow each hvt gate as Magic grows scpfethvt, and join those closer than hvtp.2
+        grown = sorted((x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+                       for name, (x0, y0, x1, y1) in gates.items() if self.hvt(name))
+        islands: list[list[int]] = []
+        for box in grown:
+            if islands and box[0] - islands[-1][2] < space:
+                last = islands[-1]
+                last[:] = [last[0], min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3])]
+            else:
+                islands.append(list(box))
+
+        # Run an island out to the cell edge when it ends closer than hvtp.2, because the
+        # neighbour and the flipped row above may carry hvtp up to that edge.
+        for island in islands:
+            if island[0] < space:
+                island[0] = min(island[0], 0)
+            if width - island[2] < space:
+                island[2] = max(island[2], width)
+            if t["height"] - island[3] < space:
+                island[3] = max(island[3], t["hvtp_top"])
+
+        # check width, area and the standard-Vt gates
+        least_width, least_area = self.r("hvtp_width"), self.r("hvtp_area")
+        clearance = self.r("hvtp_gate_space")
+        for x0, y0, x1, y1 in islands:
+            where = f"{self.path}: hvtp island ({x0 / 1000:g}, {y0 / 1000:g}) to ({x1 / 1000:g}, {y1 / 1000:g}) um"
+            narrow = min(x1 - x0, y1 - y0)
+            if narrow < least_width:
+                raise DescriptionError(f"{where} is {narrow / 1000:g} um wide, under "
+                                       f"{self.rules.kit_names['hvtp_width']} {least_width / 1000:g} um")
+            area = (x1 - x0) * (y1 - y0)
+            if area < least_area:
+                raise DescriptionError(f"{where} covers {area / 1e6:g} um2, under "
+                                       f"{self.rules.kit_names['hvtp_area']} {least_area / 1e6:g} um2")
+            for name, (gx0, gy0, gx1, gy1) in gates.items():
+                if self.hvt(name):
+                    continue
+                dx, dy = max(x0 - gx1, gx0 - x1, 0), max(y0 - gy1, gy0 - y1, 0)
+                if dx * dx + dy * dy < clearance * clearance:
+                    raise DescriptionError(
+                        f"{where} comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from the standard-Vt "
+                        f"gate of {name}, under {self.rules.kit_names['hvtp_gate_space']} {clearance / 1000:g} um")
+        return [tuple(island) for island in islands]
+
     def draw_labels(self):
         cell, t = self.cell, self.template
         width, height = cell.width, cell.height
         ports = self.circuit.ports
-        pins = {pin.get("name"): pin for pin in self.data.get("pin", [])}
+        pins: dict[str, dict] = {}
+        first: dict[str, int] = {}
+        for index, pin in enumerate(self.data.get("pin", [])):
+            name = pin["name"]
+            if name in pins:
+                raise DescriptionError(f"{self.path}: pin[{first[name]}] and pin[{index}] both name {name}")
+            pins[name], first[name] = pin, index
         for name in ports:
             if name in POWER:
                 continue
@@ -364,7 +481,12 @@ class Generator:
             shape = shapes[0]
             cell.add(f"{layer}_pin", shape.x0, shape.y0, shape.x1, shape.y1)
             cell.label(f"{layer}_label", x, y, name, pin=True)
-            cell.ports.append(Port(name, pin.get("direction", "input")))
+            direction, use = pin.get("direction", "input"), pin.get("use", "signal")
+            if direction not in ("input", "output"):
+                raise DescriptionError(f"{where}: direction is input or output, not {direction!r}")
+            if use not in ("signal", "clock"):
+                raise DescriptionError(f"{where}: use is signal or clock, not {use!r}")
+            cell.ports.append(Port(name, direction, use))
         for label in self.data.get("label", []):
             where = f"{self.path}: label {label.get('name')}"
             x, y = self.x(label["at"][0], where), self.y(label["at"][1], where)

@@ -11,7 +11,8 @@ from .geometry import Cell, Rect
 
 METALS = ("li1", "met1", "met2")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT"}
-USES = {"power": "POWER", "ground": "GROUND"}
+USES = {"power": "POWER", "ground": "GROUND", "clock": "CLOCK"}
+SUPPLIES = ("power", "ground")
 
 
 class LefError(ValueError):
@@ -104,7 +105,7 @@ def antenna_areas(cell: Cell, net: str) -> tuple[int, int]:
 
 
 def antenna_lines(cell: Cell, port) -> list[str]:
-    if port.use in USES:
+    if port.use in SUPPLIES:
         return []
     gate, drain = antenna_areas(cell, port.name)
     where = f"cell {cell.name}, pin {port.name}"
@@ -146,7 +147,7 @@ def lef_text(cell: Cell) -> str:
         lines += [f"  PIN {port.name}",
                   f"    DIRECTION {DIRECTIONS.get(port.direction, 'INOUT')} ;",
                   f"    USE {USES.get(port.use, 'SIGNAL')} ;"]
-        if port.use in USES and "met1" in pins[port.name]:
+        if port.use in SUPPLIES and "met1" in pins[port.name]:
             lines.append("    SHAPE ABUTMENT ;")
         lines += antenna_lines(cell, port)
         lines.append("    PORT")

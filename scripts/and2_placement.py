@@ -133,13 +133,15 @@ class Description:
             return
         self.via(net, column, y, along, cut)
 
-    def pin(self, name, column, y, direction=None):
+    def pin(self, name, column, y, direction=None, use=None):
         self.lines.append("")
         self.lines.append("[[pin]]")
         self.lines.append(f'name = "{name}"')
         self.lines.append(f"at = [{column}, {y}]")
         if direction:
             self.lines.append(f'direction = "{direction}"')
+        if use:
+            self.lines.append(f'use = "{use}"')
 
     def label(self, name, column, y):
         self.lines.append("")
@@ -313,7 +315,7 @@ def pins_and_labels(description):
     description.pin("A_F", mirror(16), L)
     description.pin("B_T", 17, H)
     description.pin("B_F", 21, H)
-    description.pin("CLK", 13, H)
+    description.pin("CLK", 13, H, use="clock")
 
     description.section("internal labels")
     for name, column in (("DYN_T", 19), ("NT", 9), ("ND", 29), ("FOOT_T", 15), ("FOOT_D", 23)):

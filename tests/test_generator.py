@@ -16,6 +16,8 @@ AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "desc_inv.toml"
 BUFFER = CASES / "desc_buf.toml"
+ISLANDS = CASES / "gen_hvtp.toml"
+RULES = ROOT / "rules" / "sky130.toml"
 INTERNAL = ("DYN_T", "DYN_F", "NT", "NF", "NS", "ND", "FOOT_T", "FOOT_F", "FOOT_S", "FOOT_D")
 FOOTERS = ("XMNFOOT_T", "XMNFOOT_F", "XMNFOOT_S", "XMNFOOT_D")
 
@@ -186,21 +188,73 @@ def test_buffer_hvtp_island_over_hvt_chain_only(rules):
     generator = Generator(BUFFER, rules)
     cell = generator.build()
     template = rules.template("drp272")
-    islands = cell.on("hvtp")
-    assert len(islands) == 1, f"buffer has {len(islands)} hvtp shapes, expected one island"
-    island = islands[0]
-    assert (island.y0, island.y1) == (template["hvtp_bottom"], template["hvtp_top"]), f"island {island}"
-    assert island.x1 < cell.width, f"island {island} spans the {cell.width} nm cell"
+    islands = [(r.x0, r.y0, r.x1, r.y1) for r in cell.on("hvtp")]
 
-    # compare gate edges with the island
+    # grow the hvt gate as Magic does, up to the row edge
     margin = rules.rule("hvtp_enclose_gate")
     space = rules.rule("hvtp_gate_space")
     hvt, standard = generator.placed["XMP1"], generator.placed["XMP2"]
-    assert island.x0 <= hvt["x"] - hvt["l"] // 2 - margin, f"island {island} is short of XMP1 on the left"
-    assert island.x1 >= hvt["x"] + hvt["l"] // 2 + margin, f"island {island} is short of XMP1 on the right"
-    gap = standard["x"] - standard["l"] // 2 - island.x1
+    expected = (hvt["x"] - hvt["l"] // 2 - margin, hvt["bottom"] - margin,
+                hvt["x"] + hvt["l"] // 2 + margin, template["hvtp_top"])
+    assert islands == [expected], f"buffer hvtp is {islands}, expected {[expected]}"
+    gap = standard["x"] - standard["l"] // 2 - expected[2]
     assert gap >= space, f"island ends {gap} nm from the standard-Vt gate of XMP2, under {space} nm"
-    say(f"hvtp island {island.x0} to {island.x1} nm, {gap} nm clear of XMP2")
+    say(f"hvtp island {expected}, {gap} nm clear of XMP2")
+
+
+def rule_variant(tmp_path, name: str, value: str) -> RuleTable:
+    text = RULES.read_text()
+    head = f"[rule.{name}]\n"
+    assert text.count(head) == 1, f"{name} is not one rule of {RULES}"
+    start = text.index("\nvalue = ", text.index(head)) + len("\nvalue = ")
+    end = text.index("\n", start)
+    path = tmp_path / "rules.toml"
+    path.write_text(text[:start] + value + text[end:])
+    return RuleTable(path)
+
+
+def islands_of(rules) -> list[tuple[int, int, int, int]]:
+    cell = generate(ISLANDS, rules)
+    return [(r.x0, r.y0, r.x1, r.y1) for r in cell.on("hvtp")]
+
+
+def test_hvtp_islands_of_two_hvt_gates(rules):
+    islands = islands_of(rules)
+    assert islands == [(895, 1885, 1405, 2720), (2045, 1885, 2555, 2720)], f"hvtp is {islands}"
+    say(f"islands {islands}")
+
+
+@pytest.mark.parametrize("space, count", [("0.64", 2), ("0.645", 1)])
+def test_hvtp_islands_join_under_space(tmp_path, space, count):
+    islands = islands_of(rule_variant(tmp_path, "hvtp_space", space))
+    assert len(islands) == count, f"hvtp.2 at {space} um gives islands {islands}, expected {count}"
+    assert (islands[0][0], islands[-1][2]) == (895, 2555), f"islands {islands} do not span both gates"
+    say(f"hvtp.2 {space} um: {islands}")
+
+
+FIRST = "hvtp island (0.895, 1.885) to (1.405, 2.72) um"
+SECOND = "hvtp island (2.045, 1.885) to (2.555, 2.72) um"
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("hvtp_width", "0.51", ()),
+    ("hvtp_width", "0.515", (FIRST, "0.51 um wide", "hvtp.1 0.515 um")),
+    ("hvtp_area", "0.42585", ()),
+    ("hvtp_area", "0.4259", (FIRST, "0.42585 um2", "hvtp.5 0.4259 um2")),
+    ("hvtp_gate_space", "0.82", ()),
+    ("hvtp_gate_space", "0.825", (SECOND, "0.820 um from the standard-Vt gate of XMP3", "hvtp.4 0.825 um")),
+])
+def test_hvtp_island_limits(tmp_path, name, value, words):
+    rules = rule_variant(tmp_path, name, value)
+    if not words:
+        assert len(islands_of(rules)) == 2, f"{name} at {value} changed the islands"
+        return
+    with pytest.raises(DescriptionError) as caught:
+        generate(ISLANDS, rules)
+    message = str(caught.value)
+    for word in (str(ISLANDS),) + words:
+        assert word in message, f"message {message!r} does not name {word!r}"
+    say(f"{name} at {value}: {message}")
 
 
 # met2 and via1
@@ -357,3 +411,156 @@ def test_non_manhattan_wire_fails(rules, tmp_path):
 def test_missing_schematic_fails_naming_it(rules, tmp_path):
     path = variant(tmp_path, "sites = 3", "sites = 3", schematic=False)
     rejects(path, rules, str(path.with_suffix(".spice")))
+
+
+# Device names against the rule table
+
+def schematic_variant(tmp_path, old, new, changes=()):
+    path = tmp_path / INVERTER.name
+    text = INVERTER.read_text()
+    for before, after in changes:
+        assert text.count(before) == 1, f"{before!r} is not unique in {INVERTER.name}"
+        text = text.replace(before, after)
+    path.write_text(text)
+    schematic = INVERTER.with_suffix(".spice").read_text()
+    assert schematic.count(old) == 1, f"{old!r} is not unique in {INVERTER.with_suffix('.spice').name}"
+    path.with_suffix(".spice").write_text(schematic.replace(old, new))
+    return path
+
+
+def rejects_model(path, rules, *words):
+    with pytest.raises(DescriptionError) as caught:
+        generate(path, rules)
+    message = str(caught.value)
+    for word in (str(path.with_suffix(".spice")),) + words:
+        assert word in message, f"message {message!r} does not name {word!r}"
+    say(message)
+
+
+NFET = "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+PFET = "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+
+@pytest.mark.parametrize("size", ["w=0.36 l=0.15", "w=0.415 l=0.15", "w=0.36 l=0.17"])
+def test_narrow_nfet_needs_special_name(rules, tmp_path, size):
+    path = schematic_variant(tmp_path, NFET, NFET.replace("w=0.42 l=0.15", size))
+    w, l = (value.split("=")[1] for value in size.split())
+    rejects_model(path, rules, "XMN", "model sky130_fd_pr__nfet_01v8,", SPECIAL,
+                  f"standard nfet of W {w} um and L {l} um")
+
+
+@pytest.mark.parametrize("size", ["w=0.36 l=0.15", "w=0.415 l=0.15", "w=0.36 l=0.17"])
+def test_narrow_special_nfet_passes(rules, tmp_path, size):
+    line = NFET.replace("w=0.42 l=0.15", size).replace("sky130_fd_pr__nfet_01v8", SPECIAL)
+    path = schematic_variant(tmp_path, NFET, line)
+    assert generate(path, rules).rects, f"{SPECIAL} {size} drew nothing"
+
+
+def test_wide_special_nfet_fails(rules, tmp_path):
+    path = schematic_variant(tmp_path, NFET, NFET.replace("sky130_fd_pr__nfet_01v8", SPECIAL))
+    rejects_model(path, rules, "XMN", f"model {SPECIAL},", "sky130_fd_pr__nfet_01v8", "W 0.42 um")
+
+
+def test_special_nfet_past_its_length_fails(rules, tmp_path):
+    line = NFET.replace("w=0.42 l=0.15", "w=0.36 l=0.18").replace("sky130_fd_pr__nfet_01v8", SPECIAL)
+    path = schematic_variant(tmp_path, NFET, line)
+    rejects_model(path, rules, "XMN", SPECIAL, "no standard nfet of W 0.36 um and L 0.18 um")
+
+
+def test_lvt_pfet_fails(rules, tmp_path):
+    path = schematic_variant(tmp_path, PFET, PFET.replace("pfet_01v8 ", "pfet_01v8_lvt "))
+    rejects_model(path, rules, "XMP", "sky130_fd_pr__pfet_01v8_lvt", "not a device of the rule table")
+
+
+def test_narrow_standard_pfet_fails(rules, tmp_path):
+    path = schematic_variant(tmp_path, PFET, PFET.replace("w=0.42", "w=0.36"))
+    rejects_model(path, rules, "XMP", "sky130_fd_pr__pfet_01v8", "no standard pfet of W 0.36 um")
+
+
+# Two fingers of 0.36 um are two special devices to Magic, whatever their sum.
+FINGERS = (('items = ["VGND", "XMN", "Y"]', 'items = ["VGND", "XMN.1", "Y", "XMN.2", "VGND"]'),
+           ('devices = ["XMN", "XMP"]', 'devices = ["XMN.1", "XMN.2", "XMP"]'))
+
+
+def test_fingers_named_by_their_own_width(rules, tmp_path):
+    path = schematic_variant(tmp_path, NFET, NFET.replace("w=0.42", "w=0.72"), changes=FINGERS)
+    rejects_model(path, rules, "XMN", "model sky130_fd_pr__nfet_01v8,", SPECIAL, "W 0.36 um")
+    path = schematic_variant(tmp_path, NFET, NFET.replace("w=0.42", "w=0.84"), changes=FINGERS)
+    generator = Generator(path, rules)
+    generator.build()
+    assert sorted(generator.placed) == ["XMN.1", "XMN.2", "XMP"], f"placed {sorted(generator.placed)}"
+
+
+# Unknown tables and keys, duplicate pins
+
+def test_misspelled_table_fails(rules, tmp_path):
+    path = variant(tmp_path, "[[wire]]", "[[wires]]")
+    rejects(path, rules, "unknown [[wires]]")
+
+
+@pytest.mark.parametrize("old, new, where, key", [
+    ("sites = 3", "sites = 3\nsite = 3", "[cell]", "site"),
+    ('row = "n"', 'row = "n"\nlast = 2', "chain[1]", "last"),
+    ("y = 1.325", "y = 1.325\ndy = 0.1", "gate[0]", "dy"),
+    ('net = "Y"', 'nett = "Y"', "wire[0]", "nett"),
+    ('name = "A"', 'name = "A"\nlayer = "li1"', "pin[0]", "layer"),
+])
+def test_unknown_key_fails(rules, tmp_path, old, new, where, key):
+    path = variant(tmp_path, old, new)
+    rejects(path, rules, f"{where}: unknown key '{key}'")
+
+
+@pytest.mark.parametrize("table, where, key", [
+    ('[[via]]\nnet = "Y"\nat = [3, 1.19]\nsize = 0.17', "via[0]", "size"),
+    ('[[label]]\nname = "Y"\nat = [3, 1.19]\ntext = "Y"', "label[0]", "text"),
+])
+def test_unknown_key_of_via_and_label_fails(rules, tmp_path, table, where, key):
+    path = variant(tmp_path, '[[pin]]\nname = "A"', f'{table}\n\n[[pin]]\nname = "A"')
+    rejects(path, rules, f"{where}: unknown key '{key}'")
+
+
+def test_known_keys_of_via_and_label_pass(rules, tmp_path):
+    extra = '[[via]]\nnet = "Y"\nat = [3, 1.19]\nalong = "x"\ncut = "mcon"\n\n' \
+            '[[label]]\nname = "Y"\nat = [3, 1.19]\nlayer = "li1"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', f'{extra}\n\n[[pin]]\nname = "A"')
+    cell = generate(path, rules)
+    assert [label.text for label in cell.labels if not label.pin] == ["Y"], "label Y not drawn"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("[cell]", "scale = 1\n\n[cell]", ("unknown key 'scale'",)),
+    ("[[chain]]\nrow = \"p\"", "[chains]\nrow = \"p\"", ("unknown [chains]",)),
+    ("[cell]", "[[cell]]", ("one [cell] table",)),
+    ('[[wire]]', '[wire]', ("[[wire]] tables",)),
+    ('name = "A"\nat = [2, 1.325]', 'name = "A"', ("pin[0]: no 'at'",)),
+])
+def test_misshapen_tables_fail(rules, tmp_path, old, new, words):
+    path = variant(tmp_path, old, new)
+    rejects(path, rules, *words)
+
+
+def test_second_pin_of_one_net_fails(rules, tmp_path):
+    path = variant(tmp_path, '[[pin]]\nname = "Y"', '[[pin]]\nname = "A"\nat = [2, 1.2]\n\n[[pin]]\nname = "Y"')
+    rejects(path, rules, "pin[0] and pin[1] both name A")
+
+
+def test_pins_of_two_nets_pass(rules):
+    cell = generate(INVERTER, rules)
+    pins = sorted(label.text for label in cell.labels if label.pin)
+    assert pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], f"pins {pins}"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('name = "A"', 'name = "A"\nuse = "reset"', "use is signal or clock, not 'reset'"),
+    ('name = "A"', 'name = "A"\ndirection = "inout"', "direction is input or output, not 'inout'"),
+])
+def test_bad_pin_use_or_direction_fails(rules, tmp_path, old, new, words):
+    path = variant(tmp_path, old, new)
+    rejects(path, rules, f"pin A: {words}")
+
+
+def test_clock_pin_keeps_its_use(rules, tmp_path):
+    path = variant(tmp_path, 'name = "A"', 'name = "A"\nuse = "clock"')
+    cell = generate(path, rules)
+    assert [(port.name, port.use) for port in cell.ports if port.name == "A"] == [("A", "clock")]

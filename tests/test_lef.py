@@ -158,6 +158,12 @@ def test_antenna_lines_sit_between_use_and_port(and2):
     say(f"{len(and2.ports)} pins in DIRECTION, USE, ANTENNA, PORT order")
 
 
+def test_clock_pin_is_use_clock_with_gate_area(and2):
+    blocks = macro(lef_text(and2))
+    assert "USE CLOCK ;" in lef_text(and2).split("PIN CLK")[1].split("END CLK")[0], "CLK is not USE CLOCK"
+    assert "ANTENNAGATEAREA" in blocks["CLK"]["values"], "CLK lost its gate area"
+
+
 def test_supply_pins_carry_no_antenna(and2):
     blocks = macro(lef_text(and2))
     for name in SUPPLIES:

@@ -46,7 +46,7 @@ MACRO DRP_AND2_1
   END B_F
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.882000 ;
     PORT
       LAYER li1 ;

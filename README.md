@@ -6,18 +6,26 @@ A DRP gate is a domino gate in dual-rail form (High-Performance Low-Power Microp
 
 ## Quick start
 
-On a fresh machine with the kit in `$PDK_ROOT/sky130A` (Magic, netgen, KLayout and ngspice on PATH):
+You need the kit in `$PDK_ROOT/sky130A` and Magic, netgen, KLayout and ngspice on PATH. Then run:
 
 ```
 make          # installs the package and builds drp272: GDS, .mag, LEF and a PNG of each cell
-make test     # unit tests, signoff run on every configuration, then signoff/pending
+make test     # unit tests, the hvtp check, signoff run on every configuration, then signoff/pending
 ```
 
-`make` writes everything under `build/drp272/` (`gds/`, `mag/`, `lef/`, `png/`). `make lef` copies the built LEF into `lef/drp272/`, which is the committed view that the sign-off compares with every rebuild. `make placement` regenerates `cells/DRP_AND2_1.toml` from `scripts/and2_placement.py`.
+`make` writes everything under `build/drp272/` (`gds/`, `mag/`, `lef/`, `png/`). After you change a cell, run `make lef` to copy the built LEF into `lef/drp272/`, which is the committed view that the sign-off compares with every rebuild. `make placement` regenerates `cells/DRP_AND2_1.toml` from `scripts/and2_placement.py`.
+
+To draw one cell, give the folder of descriptions and the cell's name:
+
+```
+python3 -m knurlcell.cli --rules rules/sky130.toml generate --cells cells --out build/drp272 DRP_AND2_1
+```
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which this project needs but does not contain (it is installed on the machine in `/opt/signoff`). `signoff run signoff/drp272.toml` judges DRC in KLayout and in Magic, abutment with the kit's cells, LVS, extraction, the LEF, originality, the logic, the specification rows on the extracted netlist and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. The files `signoff/*.limits.toml` are locked copies of the specification and are never edited here.
+The project's sign-off is the `signoff` command, which you need but which this project does not contain (it is installed on the machine in `/opt/signoff`). `signoff run signoff/drp272.toml` judges DRC in KLayout and in Magic, abutment with the kit's cells, LVS, extraction, the LEF, originality, the logic, the specification rows on the extracted netlist and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints on every run. The files `signoff/*.limits.toml` are locked copies of the specification, so you must never edit them.
+
+Two hvtp rules are in no deck that signoff runs: hvtp.3 (hvtp past an hvt pfet gate) and hvtp.4 (hvtp to a standard-Vt pfet gate), both 0.18 um. `make test` checks them on every built cell with `python3 -m knurlcell.hvtp build/drp272/gds/*.gds`, and `signoff/pending` carries the row `knurlcell:tool:hvtp` for them.
 
 The current state of drp272 is `SIGNOFF OPEN` (`signoff run signoff/drp272.toml` in `.ci/run` on a clean clone of commit f744751). For DRP_AND2_1, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass, the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss, and the faults and2_swap_a_rails and and2_keeper_length_cap are caught. `signoff/pending` lists the rest: Liberty and arcs, the routed block, the other cells, the drp333 library, the keeper fault that the keeper row cannot see, and the energy-spread stretch row, which DRP_AND2_1 misses.
 
@@ -47,13 +55,13 @@ The extracted cell gives these figures (the run named above, 5 fF on each output
 
 The energy spread is about fifteen times its numerical noise (0.13% at tt, 0.11% at ss) and fifteen times the spread of the schematic (0.15% and 0.13%), so it comes from the wiring. The input wiring loads the stack nodes unequally (NS carries 1.17 fF of wiring against 0.99 fF on NT).
 
-The inputs and the clock use met2 inside the cell (27 shapes and 13 via1 cuts, all on the pins CLK, A_T, B_T and B_F, so the LEF shows them as parts of those pins). Met1 alone left no route for them. A router over the cell must therefore treat those met2 shapes as pin geometry.
+The inputs and the clock use met2 inside the cell (27 shapes and 13 via1 cuts on the nets CLK, A_T, B_T and B_F), because met1 alone left no route for them. As in sky130_fd_sc_hd, each LEF pin holds only its labelled li1 pin shape, and the rest of the cell's li1, met1 and met2 is written as OBS, so your router must reach each input on its li1 pad and keep off the cell's met2. The LEF gives each input its ANTENNAGATEAREA and each output its ANTENNADIFFAREA, and carries `SYMMETRY X Y R90` as the kit's cells do.
 
 Every cell has three sources in `cells/`: the schematic `CELL.spice`, written apart from any layout; the function `CELL.v`, with no delays; and the placement description `CELL.toml`. The description lists the diffusion chains of the n and p rows by the schematic's device names, the height of each gate contact, and the li1, met1 and met2 wires on a grid of half sites. The generator takes sizes from the schematic and every spacing from `rules/sky130.toml`. The description of DRP_AND2_1 is generated by `scripts/and2_placement.py`, which holds its floorplan and routes its inputs and clock with a small path finder. The dynamic nodes, the stack nodes and the footer nodes are labelled in the top cell, so that benches can probe them and the retargeter can pair them.
 
 ## Templates
 
-Both templates are in `rules/sky130.toml`. `doc/rules.md` says how each rule value was checked against the kit's decks.
+Both templates are in `rules/sky130.toml`, with every design rule the generator reads. Each rule entry names its kind, the layers it binds and the line of the kit's KLayout deck or Magic tech file that gives its value, and a unit test compares every value with that line (`python3 -m knurlcell.kitdeck` prints each match). `doc/rules.md` describes the table.
 
 | Value | drp272 | drp333 | Reason for the drp333 value |
 |---|---|---|---|
@@ -75,7 +83,21 @@ In drp272 the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 serves as the tap until the p
 
 ## Tests
 
-`make test` runs the unit tests of the rule table, the geometry core, the generator and the placement script, the .mag round trip (Magic reads the core's .mag and writes GDS, KLayout compares every drawn layer with the core's GDS, and netgen matches Magic's extraction of the .mag against the schematic), the tests of the two benches, and then `signoff run` on each configuration.
+`make test` runs the unit tests with their names printed as they pass, then the hvtp check on every built cell, then `signoff run` on each configuration, and prints `signoff/pending` last. The unit tests cover:
+
+| Test file | What it checks |
+|---|---|
+| `tests/test_rules.py` | the rule table reader: grid, layers, templates and device bins |
+| `tests/test_kit_deck.py` | every rule value against the kit deck line that its entry cites, read from `$PDK_ROOT` at test time |
+| `tests/test_geometry.py` | the geometry core |
+| `tests/test_generator.py` | the generator, including the device names, unknown tables and keys, duplicate pins and the hvtp islands of mixed-threshold cells |
+| `tests/test_placement_script.py` | that `scripts/and2_placement.py` reproduces `cells/DRP_AND2_1.toml` |
+| `tests/test_mag_roundtrip.py` | the .mag view: Magic reads it and writes GDS, KLayout compares every drawn layer with the core's GDS, netgen matches Magic's extraction against the schematic, and a second Magic run without the mask hints grows nsdm, psdm, hvtp and npc from the device types, which must lie inside the core's implants and keep the kit's clearances |
+| `tests/test_lef.py` | the LEF: pin shapes, OBS, antenna areas against a hand calculation, symmetry |
+| `tests/test_hvtp.py` | the hvtp.3 and hvtp.4 check, 0.005 um each side of each limit |
+| `tests/test_balance_bench.py`, `tests/test_sizing_study.py` | the two benches' parsing and judging, and one real run of each |
+
+Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fault]]` entry applies to a copy of the sources. The entry or test fails if the bug is not caught. `and2_keeper_length` is not caught and stands in `signoff/pending`.
 
 | Bench | What it measures | Document |
 |---|---|---|
