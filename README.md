@@ -27,7 +27,7 @@ The project's sign-off is the `signoff` command, which you need but which this p
 
 Two hvtp rules are in no deck that signoff runs: hvtp.3 (hvtp past an hvt pfet gate) and hvtp.4 (hvtp to a standard-Vt pfet gate), both 0.18 um. `make test` checks them on every built cell with `python3 -m knurlcell.hvtp build/drp272/gds/*.gds`, and `signoff/pending` carries the row `knurlcell:tool:hvtp` for them.
 
-The current state of drp272 is `SIGNOFF OPEN` (`signoff run signoff/drp272.toml` in `.ci/run` on a clean clone of commit f744751). For DRP_AND2_1, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass, the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss, and the faults and2_swap_a_rails and and2_keeper_length_cap are caught. `signoff/pending` lists the rest: Liberty and arcs, the routed block, the other cells, the drp333 library, the keeper fault that the keeper row cannot see, and the energy-spread stretch row, which DRP_AND2_1 misses.
+The current state of drp272 is `SIGNOFF OPEN` (`signoff run signoff/drp272.toml` in `.ci/run` on a clean clone of commit f744751, and again on 6db5b24 with the same tt figures). For DRP_AND2_1, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass, the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss, and the faults and2_swap_a_rails and and2_keeper_length_cap are caught. `signoff/pending` lists the rest: Liberty and arcs, the routed block, the other cells, the drp333 library, the keeper fault that the keeper row cannot see, and the energy-spread stretch row, which DRP_AND2_1 misses.
 
 ## Cells
 
@@ -108,9 +108,9 @@ Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fa
 
 | Run | Machine | Wall time |
 |---|---|---|
-| `bash .ci/run` on a clean clone of f744751, empty HOME | 8 cores | 109 s |
-| the same under `taskset -c 0,1` | 2 cores | 129 s (215 s of CPU, 3.6 core-minutes of the 100 allowed) |
+| `bash .ci/run` on a clean clone of 6db5b24, empty HOME | 8 cores | 110 s |
+| the same under `taskset -c 0,1` | 2 cores | 157 s (252 s of CPU, 4.2 core-minutes of the 100 allowed) |
 
-Most of the time goes to the unit tests (51 s on 2 cores, of which the study's real run takes 24 s and the balance bench's schematic run 16 s, from `pytest --durations` under `taskset -c 0,1`) and to `signoff run` (about 70 s on 2 cores, where its checks run side by side and logic, the two benches and the three planted faults take longest).
+Most of the time goes to the 607 unit tests (70 s on 2 cores) and to `signoff run`, whose checks run side by side. At f744751, with 341 unit tests, `pytest --durations` under `taskset -c 0,1` put the study's real run at 24 s and the balance bench's schematic run at 16 s, and `signoff run` took about 70 s, most of it in logic, the two benches and the three planted faults.
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.
