@@ -11,24 +11,20 @@ from knurlcell.generator import DescriptionError, Generator, generate
 from knurlcell.lef import lef_text
 from knurlcell.rules import RuleTable
 
+from conftest import rule_table_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "desc_inv.toml"
 BUFFER = CASES / "desc_buf.toml"
 ISLANDS = CASES / "gen_hvtp.toml"
-RULES = ROOT / "rules" / "sky130.toml"
 INTERNAL = ("DYN_T", "DYN_F", "NT", "NF", "NS", "ND", "FOOT_T", "FOOT_F", "FOOT_S", "FOOT_D")
 FOOTERS = ("XMNFOOT_T", "XMNFOOT_F", "XMNFOOT_S", "XMNFOOT_D")
 
 
 def say(text: str):
     print(f"generator: {text}", flush=True)
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable()
 
 
 @pytest.fixture(scope="module")
@@ -203,14 +199,7 @@ def test_buffer_hvtp_island_over_hvt_chain_only(rules):
 
 
 def rule_variant(tmp_path, name: str, value: str) -> RuleTable:
-    text = RULES.read_text()
-    head = f"[rule.{name}]\n"
-    assert text.count(head) == 1, f"{name} is not one rule of {RULES}"
-    start = text.index("\nvalue = ", text.index(head)) + len("\nvalue = ")
-    end = text.index("\n", start)
-    path = tmp_path / "rules.toml"
-    path.write_text(text[:start] + value + text[end:])
-    return RuleTable(path)
+    return RuleTable(rule_table_copy(tmp_path, name, "value", value))
 
 
 def islands_of(rules) -> list[tuple[int, int, int, int]]:

@@ -5,12 +5,6 @@ import pytest
 
 from knurlcell.gds import write_gds
 from knurlcell.geometry import Cell, GeometryError
-from knurlcell.rules import RuleTable
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable()
 
 
 @pytest.fixture

@@ -15,10 +15,11 @@ from knurlcell.generator import Generator
 from knurlcell.hvtp import CheckError, check_file
 from knurlcell.rules import RuleTable
 
+from conftest import rule_table_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 MAKER = CASES / "make_hvtp_cases.py"
-TABLE = ROOT / "rules" / "sky130.toml"
 
 ENCLOSE = "hvtp encloses an hvt pfet gate by {} um, needs 0.18 um"
 SPACE = "plain pfet gate is {} um from hvtp, needs 0.18 um"
@@ -88,21 +89,6 @@ MADE = subprocess.run([sys.executable, str(MAKER), str(WRITTEN)], capture_output
 def run(*args) -> subprocess.CompletedProcess:
     command = [sys.executable, "-m", "knurlcell.hvtp", *map(str, args)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def table_with(tmp_path: Path, rule: str, value: str) -> Path:
-    text = TABLE.read_text()
-    section = rf"(\[rule\.{rule}\](?:(?!\n\[).)*?\nvalue\s*=\s*)0\.18\b"
-    changed, count = re.subn(section, rf"\g<1>{value}", text, flags=re.DOTALL)
-    assert count == 1, f"{TABLE}: no 'value = 0.18' under [rule.{rule}] to change"
-    path = tmp_path / f"{rule}.toml"
-    path.write_text(changed)
-    return path
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable()
 
 
 # cases
@@ -185,11 +171,11 @@ def test_command_fails_without_its_rule_table():
 @pytest.mark.parametrize("rule, side", [("hvtp_enclose_gate", "enclose_left"), ("hvtp_gate_space", "space_left")])
 def test_command_takes_values_from_the_table(tmp_path, rule, side):
     # lower the value below the short case
-    done = run("--rules", table_with(tmp_path, rule, "0.17"), case(f"{side}_175"))
+    done = run("--rules", rule_table_copy(tmp_path, rule, "value", "0.17"), case(f"{side}_175"))
     assert done.returncode == 0, f"{side}_175 fails with {rule} = 0.17: {done.stdout}{done.stderr}"
 
     # raise it above the case at the limit
-    done = run("--rules", table_with(tmp_path, rule, "0.19"), case(f"{side}_180"))
+    done = run("--rules", rule_table_copy(tmp_path, rule, "value", "0.19"), case(f"{side}_180"))
     assert done.returncode == 1, f"{side}_180 passes with {rule} = 0.19: {done.stdout}"
     assert re.search(r" 0\.18 um.*, needs 0\.19 um$", done.stdout, re.MULTILINE), done.stdout
     say(f"{side}_175 passes at 0.17 um and {side}_180 fails at 0.19 um")

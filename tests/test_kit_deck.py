@@ -1,6 +1,5 @@
 # Rule table against the kit's decks
 
-import re
 import shutil
 from pathlib import Path
 
@@ -10,19 +9,14 @@ from knurlcell import kitdeck
 from knurlcell.kitdeck import DeckError, check_rule, compare, read_deck
 from knurlcell.rules import DEFAULT_TABLE, RuleError, RuleTable
 
+from conftest import rule_table_copy
+
 TABLE = RuleTable()
+DECK_CACHE: dict = {}
 
 
-def table_with(tmp_path: Path, name: str, old: str, new: str) -> RuleTable:
-    """A copy of the real table with one line of one rule entry replaced."""
-    text = DEFAULT_TABLE.read_text()
-    start = text.index(f"[rule.{name}]\n")
-    end = text.find("\n[", start + 1)
-    block = text[start:end]
-    assert old in block, f"{old!r} not in rule.{name}"
-    path = tmp_path / "sky130.toml"
-    path.write_text(text[:start] + block.replace(old, new, 1) + text[end:])
-    return RuleTable(path)
+def table_with(tmp_path: Path, name: str, key: str, value: str | None) -> RuleTable:
+    return RuleTable(rule_table_copy(tmp_path, name, key, value))
 
 
 def fails_naming(table: RuleTable, name: str, *words: str, root: Path | None = None) -> str:
@@ -48,9 +42,6 @@ def test_rule_matches_its_deck_line(name):
     print(check_rule(TABLE, name, DECK_CACHE))
 
 
-DECK_CACHE: dict = {}
-
-
 def test_whole_table_matches():
     lines = compare(TABLE)
     assert len(lines) == len(TABLE.entries) > 70, f"only {len(lines)} rules compared"
@@ -63,26 +54,26 @@ def test_command_line_passes(capsys):
 
 # Values one grid step off
 
-@pytest.mark.parametrize("name, old, new", [
-    ("m1_space", "value = 0.14", "value = 0.135"),
-    ("m1_space", "value = 0.14", "value = 0.145"),
-    ("licon_gate_space_sc", "value = 0.05", "value = 0.045"),
-    ("licon_gate_space_sc", "value = 0.05", "value = 0.055"),
-    ("diff_enclose_licon_end", "value = 0.06", "value = 0.055"),
-    ("diff_enclose_licon_end", "value = 0.06", "value = 0.065"),
+@pytest.mark.parametrize("name, value", [
+    ("m1_space", "0.135"),
+    ("m1_space", "0.145"),
+    ("licon_gate_space_sc", "0.045"),
+    ("licon_gate_space_sc", "0.055"),
+    ("diff_enclose_licon_end", "0.055"),
+    ("diff_enclose_licon_end", "0.065"),
 ])
-def test_value_one_step_off_fails(tmp_path, name, old, new):
-    table = table_with(tmp_path, name, old, new)
+def test_value_one_step_off_fails(tmp_path, name, value):
+    table = table_with(tmp_path, name, "value", value)
     fails_naming(table, name, "gives", str(table.entry(name).check))
 
 
 def test_area_off_fails(tmp_path):
-    table = table_with(tmp_path, "m1_area", "value = 0.083", "value = 0.0825")
+    table = table_with(tmp_path, "m1_area", "value", '0.0825')
     fails_naming(table, "m1_area", "82500 nm2", "83000 nm2")
 
 
 def test_the_other_command_line_fails(tmp_path, capsys):
-    table = table_with(tmp_path, "m1_space", "value = 0.14", "value = 0.135")
+    table = table_with(tmp_path, "m1_space", "value", '0.135')
     assert kitdeck.main(["--rules", str(table.path)]) == 1
     assert "rule.m1_space" in capsys.readouterr().out
 
@@ -90,40 +81,40 @@ def test_the_other_command_line_fails(tmp_path, capsys):
 # Citations that do not hold
 
 def test_name_the_deck_does_not_have_fails(tmp_path):
-    table = table_with(tmp_path, "m1_space", 'check = "m1.2"', 'check = "m1.99"')
+    table = table_with(tmp_path, "m1_space", "check", '"m1.99"')
     fails_naming(table, "m1_space", "has no rule m1.99")
 
 
 def test_text_that_picks_nothing_fails(tmp_path):
-    table = table_with(tmp_path, "fet_width", 'text = "exempt areaid.sc"', 'text = "nokit"')
+    table = table_with(tmp_path, "fet_width", "text", '"nokit"')
     fails_naming(table, "fet_width", "has no rule difftap.2 with 'nokit'")
 
 
 def test_name_on_several_lines_fails(tmp_path):
-    table = table_with(tmp_path, "fet_width", 'text = "exempt areaid.sc"\n', "")
+    table = table_with(tmp_path, "fet_width", "text", None)
     fails_naming(table, "fet_width", "2 rules difftap.2", "266", "267")
 
 
 def test_line_without_value_fails(tmp_path):
     # sky130A_mr.drc checks licon.1 only as a rectangle test
-    table = table_with(tmp_path, "licon_size", 'deck = "sky130A.lydrc"', 'deck = "sky130A_mr.drc"')
+    table = table_with(tmp_path, "licon_size", "deck", '"sky130A_mr.drc"')
     fails_naming(table, "licon_size", "gives no value")
 
 
 def test_line_that_disagrees_with_itself_fails(tmp_path):
     # the kit's lvtn.3b message says 0.18 while its code uses 0.235
-    table = table_with(tmp_path, "hvtp_gate_space", 'check = "hvtp.4"', 'check = "lvtn.3b"')
+    table = table_with(tmp_path, "hvtp_gate_space", "check", '"lvtn.3b"')
     fails_naming(table, "hvtp_gate_space", "message gives 0.18 but the code uses 0.235")
 
 
 def test_magic_line_with_open_quote_fails(tmp_path):
     # the kit's capm.7 message has no closing quote
-    table = table_with(tmp_path, "tap_area", 'check = "nsd.10b"', 'check = "capm.7"')
+    table = table_with(tmp_path, "tap_area", "check", '"capm.7"')
     fails_naming(table, "tap_area", "quotes not closed")
 
 
 def test_unknown_deck_fails(tmp_path):
-    table = table_with(tmp_path, "m1_space", 'deck = "sky130A_mr.drc"', 'deck = "nokit.drc"')
+    table = table_with(tmp_path, "m1_space", "deck", '"nokit.drc"')
     fails_naming(table, "m1_space", "unknown deck 'nokit.drc'")
 
 
@@ -139,24 +130,18 @@ def test_no_pdk_root_fails(monkeypatch):
 
 @pytest.mark.parametrize("key", ["kind", "layers", "deck", "check"])
 def test_entry_without_citation_fails(tmp_path, key):
-    text = DEFAULT_TABLE.read_text()
-    path = tmp_path / "sky130.toml"
-    start = text.index("[rule.m1_space]\n")
-    end = text.find("\n[", start + 1)
-    block = re.sub(rf"^{key} = .*\n", "", text[start:end], flags=re.M)
-    path.write_text(text[:start] + block + text[end:])
     with pytest.raises(RuleError, match=rf"rule\.m1_space: no '{key}'"):
-        RuleTable(path)
+        table_with(tmp_path, "m1_space", key, None)
 
 
-@pytest.mark.parametrize("old, new, words", [
-    ('kind = "spacing"', 'kind = "gap"', "'gap' is not one of"),
-    ('layers = ["met1", "met1"]', 'layers = ["met1"]', "a spacing rule binds 2 to 2 layers"),
-    ('layers = ["met1", "met1"]', 'layers = ["met1", "nokit"]', "unknown layer or shape 'nokit'"),
+@pytest.mark.parametrize("key, value, words", [
+    ("kind", '"gap"', "'gap' is not one of"),
+    ("layers", '["met1"]', "a spacing rule binds 2 to 2 layers"),
+    ("layers", '["met1", "nokit"]', "unknown layer or shape 'nokit'"),
 ])
-def test_bad_kind_or_layers_fail(tmp_path, old, new, words):
+def test_bad_kind_or_layers_fail(tmp_path, key, value, words):
     with pytest.raises(RuleError) as caught:
-        table_with(tmp_path, "m1_space", old, new)
+        table_with(tmp_path, "m1_space", key, value)
     assert "rule.m1_space" in str(caught.value) and words in str(caught.value), str(caught.value)
 
 

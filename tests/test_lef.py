@@ -11,7 +11,6 @@ import pytest
 from knurlcell.generator import generate
 from knurlcell.geometry import Label, Rect
 from knurlcell.lef import LefError, antenna_areas, lef_text, write_lef
-from knurlcell.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent
 AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
@@ -23,11 +22,6 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 def say(text: str):
     print(f"lef: {text}", flush=True)
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return RuleTable()
 
 
 @pytest.fixture(scope="module")
