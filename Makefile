@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 STAMP := build/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install drp272 lef placement test unit hvtp signoff clean
+.PHONY: all install drp272 drp333 lef placement test unit hvtp signoff clean
 
-all: drp272
+all: drp272 drp333
 
 # package and its imports
 install: $(STAMP)
@@ -19,10 +19,16 @@ $(STAMP): pyproject.toml
 drp272: $(STAMP)
 	$(PYTHON) -m knurlcell.cli generate --out build/drp272
 
+# target library: every source cell retargeted to 3.33 um rows, and the site
+drp333: drp272
+	$(PYTHON) -m knurlcell.cli retarget --source build/drp272 --out build/drp333
+	$(PYTHON) -m knurlcell.cli site drp333 --out build/drp333/lef/site.lef
+
 # refresh the committed LEF from the build
-lef: drp272
-	@mkdir -p lef/drp272
+lef: drp272 drp333
+	@mkdir -p lef/drp272 lef/drp333
 	cp build/drp272/lef/*.lef lef/drp272/
+	cp build/drp333/lef/*.lef lef/drp333/
 
 # regenerate the DRP_AND2_1 placement description
 placement:
@@ -32,16 +38,16 @@ unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
 # hvtp.3 and hvtp.4, which no deck of signoff checks
-hvtp: drp272
-	$(PYTHON) -m knurlcell.hvtp build/drp272/gds/*.gds
+hvtp: drp272 drp333
+	$(PYTHON) -m knurlcell.hvtp build/drp272/gds/*.gds build/drp333/gds/*.gds
 
-signoff: drp272
+signoff: drp272 drp333
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: drp272
+test: drp272 drp333
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory hvtp
 	$(MAKE) --no-print-directory signoff

@@ -9,10 +9,14 @@ from pathlib import Path
 
 from .gds import write_gds
 from .generator import DescriptionError, generate
-from .lef import LefError, write_lef
+from .layout import LayoutError, read_gds
+from .lef import LefError, write_lef, write_site_lef
+from .lefread import LefReadError, read_ports
 from .magic import MagicError, write_mag
 from .picture import write_png
+from .retarget import RetargetError, retarget
 from .rules import RuleError, RuleTable
+from .trace import TraceError, compare_devices, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,6 +45,59 @@ def command_generate(args) -> int:
     return 0
 
 
+def write_views(cell, out: Path, png: bool) -> list[Path]:
+    """Write every view of a cell, or none: a failure removes what was written."""
+    written: list[Path] = []
+    try:
+        written.append(write_gds(cell, out / "gds" / f"{cell.name}.gds"))
+        written.append(write_mag(cell, out / "mag" / f"{cell.name}.mag"))
+        written.append(write_lef(cell, out / "lef" / f"{cell.name}.lef"))
+        if png:
+            written.append(write_png(out / "gds" / f"{cell.name}.gds", out / "png" / f"{cell.name}.png"))
+    except BaseException:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
+    return written
+
+
+def command_retarget(args) -> int:
+    rules = RuleTable(args.rules)
+    source = Path(args.source)
+    names = args.cell or sorted(path.stem for path in (source / "gds").glob("*.gds"))
+    if not names:
+        print(f"knurlcell: no source cells in {source / 'gds'}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    for name in names:
+        # read, trace and solve before anything is written
+        cell = read_gds(source / "gds" / f"{name}.gds", name, rules, args.source_template)
+        ports = read_ports(source / "lef" / f"{name}.lef", name)
+        traced = trace(cell)
+        result = retarget(cell, traced.nets, rules, args.template, ports)
+        changed = compare_devices(traced.devices, trace(result.cell).devices)
+        if changed:
+            raise RetargetError(f"cell {name}: the devices differ from the source's: " + "; ".join(changed))
+        write_views(result.cell, out, not args.no_png)
+
+        twins = ", ".join(f"{t}/{f} {result.lengths[t] / 1000:g}/{result.lengths[f] / 1000:g} um"
+                          for t, f, _ in result.twins)
+        print(f"{name}: {result.cell.width / 1000:g} x {result.cell.height / 1000:g} um, "
+              f"{len(result.cell.rects)} rectangles, {result.nodes} nodes, {result.edges} edges, "
+              f"{result.seconds:.2f} s" + (f"; wire {twins}" if twins else ""))
+        if result.packed:
+            print(f"{name}: spacings at their rule: " +
+                  ", ".join(f"{kit} {count}" for kit, count in sorted(result.packed.items())))
+    return 0
+
+
+def command_site(args) -> int:
+    rules = RuleTable(args.rules)
+    path = write_site_lef(rules, args.template, args.out)
+    print(f"{args.template}: {path}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="knurlcell", description="Dual-rail precharge cells for SKY130")
     parser.add_argument("--rules", default=str(ROOT / "rules" / "sky130.toml"), help="rule table")
@@ -53,10 +110,25 @@ def main(argv: list[str] | None = None) -> int:
     gen.add_argument("--no-png", action="store_true", help="skip the pictures")
     gen.set_defaults(run=command_generate)
 
+    move = sub.add_parser("retarget", help="write drawn cells into another row template")
+    move.add_argument("cell", nargs="*", help="cells to retarget (default: every GDS of the source)")
+    move.add_argument("--source", default=str(ROOT / "build" / "drp272"), help="source library folder")
+    move.add_argument("--source-template", default="drp272", help="template the source cells are drawn in")
+    move.add_argument("--template", default="drp333", help="target template")
+    move.add_argument("--out", default=str(ROOT / "build" / "drp333"), help="output folder")
+    move.add_argument("--no-png", action="store_true", help="skip the pictures")
+    move.set_defaults(run=command_retarget)
+
+    site = sub.add_parser("site", help="write the SITE of a template")
+    site.add_argument("template", help="template name")
+    site.add_argument("--out", required=True, help="LEF file")
+    site.set_defaults(run=command_site)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (RuleError, DescriptionError, MagicError, LefError) as error:
+    except (RuleError, DescriptionError, MagicError, LefError, LayoutError, LefReadError, TraceError,
+            RetargetError) as error:
         print(f"knurlcell: {error}", file=sys.stderr)
         return 1
 

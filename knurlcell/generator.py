@@ -26,8 +26,9 @@ KEYS = {
     "via": {"net", "at", "along", "cut"},
     "pin": {"name", "at", "direction", "use"},
     "label": {"name", "at", "layer"},
+    "tap": {"row", "at", "y", "width"},
 }
-REQUIRED = {"pin": ("name", "at"), "label": ("name", "at")}
+REQUIRED = {"pin": ("name", "at"), "label": ("name", "at"), "tap": ("row", "at", "y")}
 
 
 def _um(value, where: str, grid: int) -> int:
@@ -67,6 +68,8 @@ class Generator:
         self.placed: dict[str, dict] = {}
         self.diffs: list[tuple] = []
         self.npc: list[tuple[int, int, int, int]] = []
+        self.taps: list[tuple] = []
+        self.windows: list[tuple] = []
 
     def check_tables(self):
         for name, value in self.data.items():
@@ -157,6 +160,8 @@ class Generator:
             self.draw_wire(wire, f"{self.path}: wire[{index}]")
         for index, via in enumerate(self.data.get("via", [])):
             self.draw_via(via, f"{self.path}: via[{index}]")
+        for index, tap in enumerate(self.data.get("tap", [])):
+            self.draw_tap(tap, f"{self.path}: tap[{index}]")
         self.draw_implants()
         self.draw_labels()
         return self.cell
@@ -371,11 +376,154 @@ class Generator:
             else:
                 self.cell.add(layer, x - h - end, y - h - side, x + h + end, y + h + side, net)
 
+    def draw_tap(self, tap: dict, where: str):
+        cell, t, grid = self.cell, self.template, self.rules.grid
+        row = tap["row"]
+        if row not in ("n", "p"):
+            raise DescriptionError(f"{where}: row must be 'n' (a p tap on VGND) or 'p' (an n tap on VPWR), "
+                                   f"not {row!r}")
+        net = "VGND" if row == "n" else "VPWR"
+        x = self.x(tap["at"], f"{where}.at")
+        span = tap["y"]
+        if not isinstance(span, list) or len(span) != 2:
+            raise DescriptionError(f"{where}: y must be [bottom, top] in um, not {span!r}")
+        bottom, top = self.y(span[0], f"{where}.y"), self.y(span[1], f"{where}.y")
+        if top <= bottom:
+            raise DescriptionError(f"{where}: y top {top / 1000:g} um is not above bottom {bottom / 1000:g} um")
+        licon = self.r("licon_size")
+        width = self.y(tap["width"], f"{where}.width") if "width" in tap else licon
+        if width % (2 * grid):
+            raise DescriptionError(f"{where}: width {width / 1000:g} um does not centre on column "
+                                   f"{tap['at']} on the {grid} nm grid")
+        x0, x1 = x - width // 2, x + width // 2
+        box = f"tap ({x0 / 1000:g}, {bottom / 1000:g}) to ({x1 / 1000:g}, {top / 1000:g}) um"
+
+        # room for the contact
+        enclose = self.r("tap_enclose_licon")
+        if width < licon:
+            raise DescriptionError(f"{where}: {box} is {width / 1000:g} um wide, narrower than its "
+                                   f"{licon / 1000:g} um contact ({self.rules.kit_names['licon_size']})")
+        if top - bottom < licon + 2 * enclose:
+            raise DescriptionError(
+                f"{where}: {box} is {(top - bottom) / 1000:g} um tall, too short for its {licon / 1000:g} um "
+                f"contact and {self.rules.kit_names['tap_enclose_licon']} {enclose / 1000:g} um at both ends")
+        area = width * (top - bottom)
+        if area < self.r("tap_area"):
+            raise DescriptionError(f"{where}: {box} covers {area / 1e6:g} um2, under "
+                                   f"{self.rules.kit_names['tap_area']} {self.r('tap_area') / 1e6:g} um2")
+
+        # Keep half of difftap.3 from each side, so that any neighbour drawn to the same
+        # margin stays clear of the tap.
+        edge = self.r("diff_space") // 2
+        if x0 < edge or x1 > cell.width - edge:
+            raise DescriptionError(f"{where}: {box} comes within {edge / 1000:g} um of the cell side, half of "
+                                   f"{self.rules.kit_names['diff_space']} {self.r('diff_space') / 1000:g} um")
+
+        # nwell and the implant window that clears the row's bands
+        if row == "n":
+            limit = t["nwell_bottom"] - self.r("ptap_nwell_space")
+            if top > limit:
+                raise DescriptionError(
+                    f"{where}: {box} reaches above {limit / 1000:g} um, within "
+                    f"{self.rules.kit_names['ptap_nwell_space']} {self.r('ptap_nwell_space') / 1000:g} um of nwell")
+            implant, enclosure = "psdm", "psdm_enclose_tap"
+            low, high = -t["nsdm_bottom"], t["psdm_bottom"] - self.r("psdm_space")
+        else:
+            limit = t["nwell_bottom"] + self.r("nwell_enclose_ntap")
+            if bottom < limit:
+                raise DescriptionError(
+                    f"{where}: {box} starts below {limit / 1000:g} um, so nwell reaches less than "
+                    f"{self.rules.kit_names['nwell_enclose_ntap']} {self.r('nwell_enclose_ntap') / 1000:g} um past it")
+            implant, enclosure = "nsdm", "nsdm_enclose_tap"
+            low, high = t["nsdm_top"] + self.r("nsdm_space"), 2 * t["height"] - t["psdm_top"]
+        reach = self.r(enclosure)
+        if bottom - reach < low or top + reach > high:
+            raise DescriptionError(
+                f"{where}: {implant} must reach {self.rules.kit_names[enclosure]} {reach / 1000:g} um past the "
+                f"{box}, but only {low / 1000:g} to {high / 1000:g} um clears the row's bands")
+
+        # spacing to diffusion and other taps
+        space = self.r("diff_space")
+        others = [(f"{other[0]} diffusion", *other[1:5]) for other in self.diffs]
+        others += [(f"tap[{other[0]}]", *other[1:5]) for other in self.taps]
+        for what, ox0, oy0, ox1, oy1 in others:
+            dx, dy = max(ox0 - x1, x0 - ox1, 0), max(oy0 - top, bottom - oy1, 0)
+            if dx * dx + dy * dy < space * space:
+                raise DescriptionError(
+                    f"{where}: {box} comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from the {what} at "
+                    f"x {ox0 / 1000:g} um, under {self.rules.kit_names['diff_space']} {space / 1000:g} um")
+
+        # tap, contacts centred on it, li1 to the rail
+        cell.add("tap", x0, bottom, x1, top, net)
+        gap = self.r("licon_space")
+        count = (top - bottom - 2 * enclose + gap) // (licon + gap)
+        stack = count * licon + (count - 1) * gap
+        base = bottom + (top - bottom - stack) // 2 // grid * grid
+        for index in range(count):
+            y0 = base + index * (licon + gap)
+            cell.add("licon", x - licon // 2, y0, x + licon // 2, y0 + licon, net)
+        li_end = self.r("li_enclose_licon")
+        if row == "n":
+            cell.add("li1", x - licon // 2, 0, x + licon // 2, base + stack + li_end, net)
+        else:
+            cell.add("li1", x - licon // 2, base - li_end, x + licon // 2, t["height"], net)
+        self.taps.append((len(self.taps), x0, bottom, x1, top))
+        self.windows.append((implant, x0 - reach, low, x1 + reach, high, row, where))
+
+    def tap_windows(self) -> list[tuple[str, int, int, int, int]]:
+        """Implant windows over the taps, run out to the cell side or joined where a band piece would be too narrow."""
+        width = self.cell.width
+        found = []
+        for implant, band in (("psdm", "nsdm"), ("nsdm", "psdm")):
+            least = self.r(f"{band}_width")
+            spans: list[list] = []
+            for _, x0, low, x1, high, row, where in sorted(w for w in self.windows if w[0] == implant):
+                x0 = 0 if x0 < least else x0
+                x1 = width if width - x1 < least else x1
+                if spans and x0 - spans[-1][1] < least:
+                    spans[-1][1] = max(spans[-1][1], x1)
+                else:
+                    spans.append([x0, x1, low, high, row, where])
+
+            # check the chains of the row against the opposite implant
+            space = self.r("implant_opposite_space")
+            for x0, x1, low, high, row, where in spans:
+                for chain_row, dx0, dy0, dx1, dy1, _ in self.diffs:
+                    if chain_row != row:
+                        continue
+                    dx, dy = max(dx0 - x1, x0 - dx1, 0), max(dy0 - high, low - dy1, 0)
+                    if dx * dx + dy * dy < space * space:
+                        raise DescriptionError(
+                            f"{where}: {implant} over the tap comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from "
+                            f"the {row} diffusion at x {dx0 / 1000:g} um, under "
+                            f"{self.rules.kit_names['implant_opposite_space']} {space / 1000:g} um")
+                found.append((implant, x0, low, x1, high))
+        return found
+
     def draw_implants(self):
         cell, t = self.cell, self.template
         width = cell.width
-        cell.add("nsdm", 0, t["nsdm_bottom"], width, t["nsdm_top"])
-        cell.add("psdm", 0, t["psdm_bottom"], width, t["psdm_top"])
+        windows = self.tap_windows()
+
+        # Cut each band where a tap takes the opposite implant, keeping the strip past the
+        # row edge that merges with the flipped row's band.
+        for band, bottom, top in (("nsdm", t["nsdm_bottom"], t["nsdm_top"]),
+                                  ("psdm", t["psdm_bottom"], t["psdm_top"])):
+            start = 0
+            for implant, x0, low, x1, high in sorted(w for w in windows if w[0] != band):
+                if x0 > start:
+                    cell.add(band, start, bottom, x0, top)
+                if band == "nsdm":
+                    cell.add(band, x0, bottom, x1, low)
+                else:
+                    cell.add(band, x0, high, x1, top)
+                start = x1
+            if start < width:
+                cell.add(band, start, bottom, width, top)
+
+        # implants over the taps
+        for implant, x0, low, x1, high in windows:
+            cell.add(implant, x0, low, x1, high)
 
         # hvtp across the cell when every p chain is hvt, as in sky130_fd_sc_hd
         p_chains = [entry for entry in self.diffs if entry[0] == "p"]

@@ -4,6 +4,7 @@ import shutil
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from knurlcell.gds import write_gds
@@ -19,6 +20,7 @@ CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "desc_inv.toml"
 BUFFER = CASES / "desc_buf.toml"
 ISLANDS = CASES / "gen_hvtp.toml"
+TAP = ROOT / "cells" / "TAP.toml"
 INTERNAL = ("DYN_T", "DYN_F", "NT", "NF", "NS", "ND", "FOOT_T", "FOOT_F", "FOOT_S", "FOOT_D")
 FOOTERS = ("XMNFOOT_T", "XMNFOOT_F", "XMNFOOT_S", "XMNFOOT_D")
 
@@ -553,3 +555,181 @@ def test_clock_pin_keeps_its_use(rules, tmp_path):
     path = variant(tmp_path, 'name = "A"', 'name = "A"\nuse = "clock"')
     cell = generate(path, rules)
     assert [(port.name, port.use) for port in cell.ports if port.name == "A"] == [("A", "clock")]
+
+
+# TAP and [[tap]] tables
+
+def region(rects) -> db.Region:
+    shapes = db.Region()
+    for rect in rects:
+        shapes.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    return shapes.merged()
+
+
+def tap_of(cell, net):
+    taps = [rect for rect in cell.on("tap") if rect.net == net]
+    assert len(taps) == 1, f"{cell.name} has {len(taps)} taps on {net}"
+    return taps[0]
+
+
+def test_tap_size_and_ports(rules):
+    cell = generate(TAP, rules)
+    assert (cell.width, cell.height) == (460, 2720), f"TAP is {cell.width} x {cell.height} nm, expected one unithd site"
+    ports = [port.name for port in cell.ports]
+    assert ports == ["VGND", "VNB", "VPB", "VPWR"], f"TAP ports {ports}"
+    assert not cell.on("diff") and not cell.on("poly"), "TAP draws a transistor"
+    say(f"TAP {cell.width} x {cell.height} nm, ports {' '.join(ports)}")
+
+
+def test_tap_p_tap_on_vgnd_under_psdm(rules):
+    cell = generate(TAP, rules)
+    template = rules.template("drp272")
+    tap = tap_of(cell, "VGND")
+    assert tap.y1 <= template["nwell_bottom"] - rules.rule("ptap_nwell_space"), f"p tap {tap} reaches nwell"
+
+    # psdm reaches psd.5b past the tap, and no nsdm touches it
+    grown = region([tap]).sized(rules.rule("psdm_enclose_tap"))
+    assert (grown - region(cell.on("psdm"))).is_empty(), f"psdm does not reach 0.125 um past the p tap {tap}"
+    assert (region([tap]) & region(cell.on("nsdm"))).is_empty(), f"nsdm covers the p tap {tap}"
+
+    # contacts of the tap, li1 down to the rail
+    contacts = [rect for rect in cell.on("licon") if rect.net == "VGND"]
+    assert contacts and all(tap.x0 <= c.x0 and c.x1 <= tap.x1 and tap.y0 <= c.y0 and c.y1 <= tap.y1
+                            for c in contacts), f"VGND contacts {contacts} are not on the p tap"
+    strap = [rect for rect in cell.on("li1") if rect.net == "VGND" and rect.y0 <= 0 < rect.y1 and rect.x1 < cell.width]
+    assert strap and all(strap[0].y1 >= c.y1 for c in contacts), f"no li1 from the VGND rail over the contacts: {strap}"
+    say(f"p tap {tap.x0, tap.y0, tap.x1, tap.y1} nm, {len(contacts)} contact")
+
+
+def test_tap_n_tap_on_vpwr_in_nwell_under_nsdm(rules):
+    cell = generate(TAP, rules)
+    tap = tap_of(cell, "VPWR")
+
+    # nwell and nsdm reach their enclosures past the tap, and no psdm touches it
+    for layer, rule in (("nwell", "nwell_enclose_ntap"), ("nsdm", "nsdm_enclose_tap")):
+        grown = region([tap]).sized(rules.rule(rule))
+        assert (grown - region(cell.on(layer))).is_empty(), \
+            f"{layer} does not reach {rules.kit_names[rule]} {rules.rule(rule)} nm past the n tap {tap}"
+    assert (region([tap]) & region(cell.on("psdm"))).is_empty(), f"psdm covers the n tap {tap}"
+    contacts = [rect for rect in cell.on("licon") if rect.net == "VPWR"]
+    assert len(contacts) == 2, f"n tap has {len(contacts)} contacts, expected 2"
+    strap = [rect for rect in cell.on("li1") if rect.net == "VPWR" and rect.y1 == cell.height and rect.x1 < cell.width]
+    assert strap and strap[0].y0 <= min(c.y0 for c in contacts), f"no li1 from the VPWR rail over the contacts: {strap}"
+    say(f"n tap {tap.x0, tap.y0, tap.x1, tap.y1} nm, {len(contacts)} contacts")
+
+
+def test_tap_bands_keep_their_row_edge_strips(rules):
+    cell = generate(TAP, rules)
+    nsdm = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("nsdm"))
+    psdm = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("psdm"))
+    assert nsdm == [(0, -190, 460, 190), (0, 1395, 460, 2530)], f"TAP nsdm {nsdm}"
+    assert psdm == [(0, 190, 460, 975), (0, 2530, 460, 2910)], f"TAP psdm {psdm}"
+    assert (region(cell.on("nsdm")) & region(cell.on("psdm"))).is_empty(), "nsdm and psdm overlap"
+
+
+def test_cell_without_taps_keeps_whole_bands(and2, rules):
+    template = rules.template("drp272")
+    width = and2.cell.width
+    for layer, bottom, top in (("nsdm", "nsdm_bottom", "nsdm_top"), ("psdm", "psdm_bottom", "psdm_top")):
+        bands = [(r.x0, r.y0, r.x1, r.y1) for r in and2.cell.on(layer)]
+        assert bands == [(0, template[bottom], width, template[top])], f"DRP_AND2_1 {layer} is {bands}"
+
+
+def test_tap_window_beside_a_chain(rules, tmp_path):
+    # a p tap at column 6 of a four-site inverter: its psdm runs out to the right side
+    tap = '[[tap]]\nrow = "n"\nat = 6\ny = [0.36, 0.8]\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', tap)
+    path.write_text(path.read_text().replace("sites = 3", "sites = 4"))
+    cell = generate(path, rules)
+    nsdm = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("nsdm"))
+    psdm = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("psdm"))
+    assert nsdm == [(0, -190, 1170, 1015), (1170, -190, 1840, 190)], f"nsdm {nsdm}"
+    assert psdm == [(0, 1355, 1840, 2910), (1170, 190, 1840, 975)], f"psdm {psdm}"
+    say(f"nsdm {nsdm}, psdm {psdm}")
+
+
+def tap_variant(tmp_path, old, new, count=1):
+    text = TAP.read_text()
+    assert text.count(old) == count, f"{old!r} is found {text.count(old)} times in {TAP.name}"
+    path = tmp_path / TAP.name
+    path.write_text(text.replace(old, new))
+    shutil.copy(TAP.with_suffix(".spice"), path.with_suffix(".spice"))
+    return path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('row = "n"', 'row = "x"', ("tap[0]", "row must be 'n'", "'x'")),
+    ('row = "p"', 'row = "p"\nsize = 0.2', ("tap[1]: unknown key 'size'",)),
+    ("y = [1.6, 2.36]", "", ("tap[1]: no 'y'",)),
+    ("y = [1.6, 2.36]", "y = 1.6", ("tap[1]", "y must be [bottom, top]")),
+    ("y = [1.6, 2.36]", "y = [2.36, 1.6]", ("tap[1]", "not above bottom")),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.8]\nwidth = 0.16", ("tap[0]", "0.16 um wide", "narrower than its 0.17 um contact")),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.765]\nwidth = 0.19", ("tap[0]", "0.405 um tall", "licon.7 0.12 um")),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.77]", ("tap[0]", "0.0697 um2", "nsd.10b")),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.8]\nwidth = 0.175", ("tap[0]", "does not centre on column 1")),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.855]", ("tap[0]", "psdm must reach psd.5b 0.125 um", "0.19 to 0.975 um")),
+    ("y = [0.36, 0.8]", "y = [0.31, 0.8]", ("tap[0]", "psdm must reach psd.5b 0.125 um")),
+    ("y = [1.6, 2.36]", "y = [1.515, 2.36]", ("tap[1]", "nsdm must reach nsd.5b 0.125 um", "1.395 to 2.53 um")),
+    ("y = [1.6, 2.36]", "y = [1.6, 2.41]", ("tap[1]", "nsdm must reach nsd.5b 0.125 um")),
+    ("at = 1\ny = [0.36, 0.8]", "at = 1\ny = [0.36, 0.8]\nwidth = 0.2", ("tap[0]", "within 0.135 um of the cell side")),
+    ('at = 1\ny = [1.6', 'at = 1.5\ny = [1.6', ("tap[1]", "1.5", "half sites")),
+])
+def test_bad_tap_table_fails(rules, tmp_path, old, new, words):
+    path = tap_variant(tmp_path, old, new)
+    with pytest.raises(DescriptionError) as caught:
+        generate(path, rules)
+    message = str(caught.value)
+    for word in (str(path),) + words:
+        assert word in message, f"message {message!r} does not name {word!r}"
+    say(message.replace(str(path), TAP.name))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("y = [0.36, 0.8]", "y = [0.36, 0.77]\nwidth = 0.19"),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.775]"),
+    ("y = [0.36, 0.8]", "y = [0.36, 0.85]"),
+    ("y = [0.36, 0.8]", "y = [0.315, 0.8]"),
+    ("y = [1.6, 2.36]", "y = [1.52, 2.36]"),
+    ("y = [1.6, 2.36]", "y = [1.6, 2.405]"),
+    ("at = 1\ny = [0.36, 0.8]", "at = 1\ny = [0.36, 0.8]\nwidth = 0.19"),
+])
+def test_tap_at_its_limits_passes(rules, tmp_path, old, new):
+    path = tap_variant(tmp_path, old, new)
+    cell = generate(path, rules)
+    assert len(cell.on("tap")) == 2, f"{new!r} drew {len(cell.on('tap'))} taps"
+
+
+def test_tap_too_close_to_diffusion_fails(rules, tmp_path):
+    # the inverter's n diffusion ends at 0.815 um, so a tap at column 5 is 0.25 um from it
+    tap = '[[tap]]\nrow = "n"\nat = 5\ny = [0.36, 0.8]\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', tap)
+    rejects(path, rules, "tap[0]", "0.250 um from the n diffusion", "difftap.3 0.27 um")
+
+
+@pytest.mark.parametrize("column, words", [(2, "0.060 um from the tap[0]"), (3, None)])
+def test_second_tap_spacing(rules, tmp_path, column, words):
+    # a second n row tap beside the first in a two-site TAP
+    extra = f'y = [0.36, 0.8]\n\n[[tap]]\nrow = "n"\nat = {column}\ny = [0.36, 0.8]'
+    path = tap_variant(tmp_path, "y = [0.36, 0.8]", extra)
+    path.write_text(path.read_text().replace("sites = 1", "sites = 2"))
+    if words is None:
+        cell = generate(path, rules)
+        psdm = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("psdm"))
+        assert (0, 190, 920, 975) in psdm, f"the two p taps do not share one psdm window: {psdm}"
+        return
+    rejects(path, rules, "tap[1]", words, "difftap.3 0.27 um")
+
+
+@pytest.mark.parametrize("space, fails", [("0.145", False), ("0.15", True)])
+def test_tap_implant_clear_of_opposite_diffusion(tmp_path, space, fails):
+    # A 0.59 um p tap at column 6 of a four-site inverter lies 0.27 um from the n
+    # diffusion, which ends at 0.815 um, so its psdm comes within 0.145 um.
+    rules = rule_variant(tmp_path, "implant_opposite_space", space)
+    tap = '[[tap]]\nrow = "n"\nat = 6\ny = [0.36, 0.8]\nwidth = 0.59\n\n[[pin]]\nname = "A"'
+    path = variant(tmp_path, '[[pin]]\nname = "A"', tap)
+    path.write_text(path.read_text().replace("sites = 3", "sites = 4"))
+    if not fails:
+        cell = generate(path, rules)
+        assert [(r.x0, r.x1) for r in cell.on("tap")] == [(1085, 1675)], f"taps {cell.on('tap')}"
+        return
+    rejects(path, rules, "tap[0]", "psdm over the tap comes 0.145 um from the n diffusion", f"nsd.7 {space} um")

@@ -1,4 +1,4 @@
-# Magic round trip of DRP_AND2_1 and a buffer
+# Magic round trip of DRP_AND2_1, its drp333 copy and a buffer
 
 from __future__ import annotations
 
@@ -17,8 +17,10 @@ from knurlcell.gds import write_gds
 from knurlcell.generator import generate
 from knurlcell.geometry import Cell
 from knurlcell.magic import PAINT_ORDER, UNIT, paint, write_mag
+from knurlcell.retarget import retarget
 from knurlcell.rules import RuleTable
 from knurlcell.spice import read_subcircuit
+from knurlcell.trace import trace
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "scripts"
@@ -803,3 +805,49 @@ def test_garbled_mag_paint_fails(tmp_path, body, words):
 def test_missing_fault_patch_fails(tmp_path):
     with pytest.raises(RoundTripError, match="no fault patch"):
         build_copy(tmp_path, tmp_path / "absent.patch")
+
+
+# Retargeted DRP_AND2_1 in drp333
+@pytest.fixture(scope="module")
+def target_views(work):
+    start = time.monotonic()
+    source = generate(DESCRIPTION, RuleTable())
+    ports = list(source.ports)
+    result = retarget(source, trace(source).nets, RuleTable(), "drp333", ports)
+    cell = result.cell
+    core = write_gds(cell, work / "drp333" / "core" / f"{CELL}.gds")
+    mag = write_mag(cell, work / "drp333" / "mag" / f"{CELL}.mag")
+    say(f"retargeted and wrote {core.name} and {mag.name} in {time.monotonic() - start:.2f} s")
+    return cell, core, mag
+
+
+@pytest.fixture(scope="module")
+def target_pairs(work, target_views):
+    _, core, mag = target_views
+    out = magic_gds(mag, work / "drp333" / "magic" / f"{CELL}.gds")
+    return gds_regions(core), gds_regions(out)
+
+
+def test_target_mag_site(target_views):
+    cell, _, mag = target_views
+    lines = mag.read_text().splitlines()
+    width, height = cell.width // UNIT, cell.height // UNIT
+    for line in (f"string FIXED_BBOX 0 0 {width} {height}", "string LEFsite drp333"):
+        assert line in lines, f"{mag} has no '{line}'"
+    say(f"FIXED_BBOX {um(cell.width)} x {um(cell.height)} um on site drp333")
+
+
+@pytest.mark.parametrize("layer", list(LAYERS))
+def test_target_magic_gds_layer(target_pairs, layer):
+    compare_layer(target_pairs, layer, f"drp333 {CELL}")
+
+
+def test_target_lvs(work, target_views):
+    netlist = extract(target_views[2], work / "drp333" / "extract" / f"{CELL}.spice")
+    report = netgen_lvs(netlist, work / "drp333" / "lvs" / "out.txt")
+    verdict = lvs_verdict(report)
+    say(f"netgen drp333: {verdict}")
+    assert verdict == "Netlists match uniquely", f"netgen: {verdict} (report {work / 'drp333' / 'lvs' / 'out.txt'})"
+    kinds = compare_kinds(netlist, SCHEMATIC, CELL)
+    assert all(model == "sky130_fd_pr__pfet_01v8_hvt" for name, model in kinds.items()
+               if name.startswith(("XMPKP", "XMPXC"))), kinds

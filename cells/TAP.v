@@ -1,0 +1,17 @@
+// TAP well and substrate ties
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module TAP (
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR
+`endif
+);
+
+endmodule
+
+`default_nettype wire
