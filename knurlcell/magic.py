@@ -8,6 +8,7 @@ import klayout.db as db
 
 from .files import write_whole
 from .geometry import Cell
+from .lef import macro_class
 
 UNIT = 5                                # nm per .mag unit under magscale 1 2
 LABEL_SIZE = 170                        # pin label box, as in the kit's cells
@@ -126,10 +127,11 @@ def paint(cell: Cell) -> dict[str, db.Region]:
     result["metal2"] = region(cell, "met2") - via1
 
     # Draw pwell over the n implant inside the cell outline and under the VNB pin, as the
-    # kit's cells do, so that the n devices take VNB as their body.
+    # kit's cells do, so that the n devices take VNB as their body, and over a p tap's
+    # implant below the nwell, so that the tap sits in the well it ties.
     outline = db.Region(db.Box(0, 0, cell.width, cell.height))
     result["nwell"] = nwell
-    result["pwell"] = ((nsdm & outline) - nwell) | region(cell, "pwell_pin")
+    result["pwell"] = ((nsdm & outline) - nwell) | region(cell, "pwell_pin") | ((psdm & outline) - nwell)
     return result
 
 
@@ -190,7 +192,7 @@ def property_lines(cell: Cell) -> list[str]:
     where = f"cell {cell.name}"
     template = cell.rules.template(cell.template)
     lines = [f"string FIXED_BBOX 0 0 {units(cell.width, where)} {units(cell.height, where)}",
-             "string LEFclass CORE",
+             f"string LEFclass {macro_class(cell)}",
              f"string LEFsite {template.word('site')}",
              "string LEFsymmetry X Y"]
     for layer, hint in MASK_HINTS.items():
@@ -198,6 +200,11 @@ def property_lines(cell: Cell) -> list[str]:
         if shapes:
             values = " ".join(box_units(box, f"{where}, {layer}") for box in shapes)
             lines.append(f"string MASKHINTS_{hint} {values}")
+
+    # Magic writes areaid.sc only over cells that hold transistors, so a tap cell carries it as a hint.
+    if cell.on("areaid_sc") and not cell.on("poly"):
+        values = " ".join(box_units(box, f"{where}, areaid_sc") for box in boxes(region(cell, "areaid_sc")))
+        lines.append(f"string MASKHINTS_STDCELL {values}")
     return lines
 
 

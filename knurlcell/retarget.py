@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import bisect
 import time
 from dataclasses import dataclass, field
 
@@ -51,6 +52,31 @@ ROUNDS = 8                     # fixed-point rounds for pins and twins
 HORIZON = 2000                 # nm past the largest spacing that the sweep looks along the axis
 
 
+class Bins:
+    """Shapes binned by x, to find those that may overlap a box."""
+
+    STEP = 1000
+
+    def __init__(self):
+        self.items: list = []
+        self.bins: dict[int, list[int]] = {}
+
+    def add(self, item, box) -> None:
+        number = len(self.items)
+        self.items.append(item)
+        for column in range(box[0] // self.STEP, box[2] // self.STEP + 1):
+            self.bins.setdefault(column, []).append(number)
+
+    def all(self) -> list:
+        return list(self.items)
+
+    def near(self, box) -> list:
+        found: set[int] = set()
+        for column in range(box[0] // self.STEP, box[2] // self.STEP + 1):
+            found.update(self.bins.get(column, ()))
+        return [self.items[number] for number in sorted(found)]
+
+
 @dataclass
 class Item:
     """A rectangle of the graphs: a drawn shape, or a derived one made of drawn edges."""
@@ -98,8 +124,13 @@ class Retargeter:
                 raise RetargetError(f"cell {source.name}: layer {rect.layer} of shape "
                                     f"{self.where(index)} has no place in the retargeter")
         self.items = self.make_items()
+        self.by_name: dict[str, Bins] = {}
+        for item in self.items:
+            self.by_name.setdefault(item.name, Bins()).add(item, item.box)
+        self.enclosers: dict[tuple, Item | None] = {}
         self.mates: dict[int, list[tuple[int, int]]] = {}
         self.spacing, self.enclosure, self.widths, self.sizes = self.rule_index()
+        self.reach = max([value for value, _ in self.spacing.values()] + [0])
 
     def where(self, index: int) -> str:
         x0, y0, x1, y1 = self.boxes[index]
@@ -110,9 +141,9 @@ class Retargeter:
         kept = SOLID | (BACKGROUND - {"areaid_sc", "prboundary"}) | set(PINS)
         items = [Item(rect.layer, self.boxes[index], (index,) * 4, index)
                  for index, rect in enumerate(self.rects) if rect.layer in kept]
-        by_layer: dict[str, list[int]] = {}
+        by_layer: dict[str, Bins] = {}
         for index, rect in enumerate(self.rects):
-            by_layer.setdefault(rect.layer, []).append(index)
+            by_layer.setdefault(rect.layer, Bins()).add(index, self.boxes[index])
 
         # Intersect the layers of each derived shape, taking every edge from the first
         # layer of the list that sets it.
@@ -120,8 +151,9 @@ class Retargeter:
             pieces = [((None,) * 4, None)]
             for part in parts:
                 grown = []
+                shapes = by_layer.get(part, Bins())
                 for edges, box in pieces:
-                    for index in by_layer.get(part, []):
+                    for index in (shapes.all() if box is None else shapes.near(box)):
                         other = self.boxes[index]
                         if box is None:
                             grown.append(((index,) * 4, other))
@@ -138,7 +170,7 @@ class Retargeter:
 
     def rule_index(self):
         spacing: dict[tuple[str, str], tuple[int, str]] = {}
-        enclosure: dict[tuple[str, str], tuple[int, str]] = {}
+        enclosure: dict[tuple[str, str], dict[str, tuple[int, str]]] = {}
         widths: dict[str, tuple[int, str]] = {}
         sizes: dict[str, tuple[int, str]] = {}
         for name, entry in self.rules.entries.items():
@@ -149,9 +181,9 @@ class Retargeter:
                     if key not in spacing or spacing[key][0] < value:
                         spacing[key] = (value, label)
             elif entry.kind in ("enclosure", "extension"):
-                key = tuple(entry.layers)
-                if key not in enclosure or enclosure[key][0] < value:
-                    enclosure[key] = (value, label)
+                sides = enclosure.setdefault(tuple(entry.layers), {})
+                if entry.sides not in sides or sides[entry.sides][0] < value:
+                    sides[entry.sides] = (value, label)
             elif entry.kind == "width" and len(entry.layers) == 1 and entry.layers[0] in self.rules.layers:
                 layer = entry.layers[0]
                 if layer not in widths or widths[layer][0] < value:
@@ -217,7 +249,7 @@ class Retargeter:
         # size, except for shapes that run from side to side
         if rect.layer in self.sizes:
             value, label = self.sizes[rect.layer]
-            graph.equal(first, last, hi - lo, f"{label}, {what}")
+            graph.equal(first, last, value, f"{label}, {what}")
         elif not all(tied):
             least, label = hi - lo, f"drawn size of {what}"
             if layer in self.widths and self.widths[layer][0] > least:
@@ -280,25 +312,42 @@ class Retargeter:
         return -(-value // (2 * self.grid)) * self.grid
 
     def pair_edges(self, graph: Graph, axis: int, other: list[tuple[int, int]]):
+        """Edges for every pair of shapes that can see each other.
+
+        Shapes are binned on a grid, along the axis by their source place and across it
+        by their place now, so a pair is looked at only when it lies within the horizon
+        along the axis and within the largest spacing across it.
+        """
         cross = 1 - axis
-        reach = max([value for value, _ in self.spacing.values()] + [0])
+        reach = self.reach
         items = self.items
-
-        # spans across the axis in the current geometry
         spans = [(other[item.edges[cross]][0], other[item.edges[cross + 2]][1]) for item in items]
+        along_step, cross_step = reach + HORIZON, max(reach, self.grid)
 
-        # Sweep along the axis in the source. Shapes further apart than the horizon are
-        # held apart by the shapes between them.
-        order = sorted(range(len(items)), key=lambda number: items[number].box[axis])
-        active: list[int] = []
-        for number in order:
-            start = items[number].box[axis]
-            active = [held for held in active if items[held].box[axis + 2] + reach + HORIZON > start]
-            lo, hi = spans[number]
-            for held in active:
-                if spans[held][0] < hi + reach and lo < spans[held][1] + reach:
-                    self.pair(graph, axis, items[held], items[number], spans[held], spans[number])
-            active.append(number)
+        def cells(number):
+            lo, hi = items[number].box[axis], items[number].box[axis + 2]
+            c_lo, c_hi = spans[number]
+            return [(i, j) for i in range(lo // along_step, hi // along_step + 1)
+                    for j in range(c_lo // cross_step, c_hi // cross_step + 1)]
+
+        bins: dict[tuple[int, int], list[int]] = {}
+        for number in range(len(items)):
+            for key in cells(number):
+                bins.setdefault(key, []).append(number)
+        for number, item in enumerate(items):
+            lo, hi = item.box[axis], item.box[axis + 2]
+            c_lo, c_hi = spans[number]
+            seen: set[int] = set()
+            for i in range((lo - along_step) // along_step, (hi + along_step) // along_step + 1):
+                for j in range((c_lo - cross_step) // cross_step, (c_hi + cross_step) // cross_step + 1):
+                    for held in bins.get((i, j), ()):
+                        if held <= number or held in seen:
+                            continue
+                        seen.add(held)
+                        other_item = items[held]
+                        gap = max(other_item.box[axis] - hi, lo - other_item.box[axis + 2])
+                        if gap < along_step and spans[held][0] < c_hi + reach and c_lo < spans[held][1] + reach:
+                            self.pair(graph, axis, item, other_item, spans[number], spans[held])
 
     def pair(self, graph, axis, first: Item, second: Item, first_span, second_span):
         cross = 1 - axis
@@ -314,24 +363,27 @@ class Retargeter:
                 self.joint(graph, axis, first, second)
                 return
 
-        # derived shapes never pair with a shape they are made of
-        if set(first.edges) & set(second.edges) and not drawn:
-            if self.overlapping(first.box, second.box, axis):
-                return
-
         # enclosure and extension
         if gap < 0:
             for outer, inner in ((first, second), (second, first)):
                 o_lo, o_hi = _span(outer.box, axis)
                 i_lo, i_hi = _span(inner.box, axis)
-                rule = self.enclosure.get((outer.name, inner.name))
-                if rule and o_lo <= i_lo and i_hi <= o_hi:
-                    value, label = rule
+                # a derived shape cut by this very shape is not enclosed by it on this axis
+                if outer.index is not None and outer.index in (inner.edges[axis], inner.edges[axis + 2]):
+                    continue
+                need = self.need(outer, inner, axis)
+                if need and o_lo <= i_lo and i_hi <= o_hi:
+                    value, label = need
                     text = f"{label}, {self.describe(outer)} around {self.describe(inner)}"
                     graph.edge(self.item_node(graph, outer, axis, 0), self.item_node(graph, inner, axis, 0),
-                               min(i_lo - o_lo, value), text)
+                               value, text)
                     graph.edge(self.item_node(graph, inner, axis, 1), self.item_node(graph, outer, axis, 1),
-                               min(o_hi - i_hi, value), text)
+                               value, text)
+
+        # derived shapes keep no spacing to a shape they are made of
+        if set(first.edges) & set(second.edges) and not drawn:
+            if self.overlapping(first.box, second.box, axis):
+                return
 
         # spacing, or order alone where overlap would join what is apart
         if a_hi <= b_lo:
@@ -356,6 +408,53 @@ class Retargeter:
                 and not (self.nets[left.index] and self.nets[left.index] == self.nets[right.index]):
             graph.edge(self.item_node(graph, left, axis, 1), self.item_node(graph, right, axis, 0), 0,
                        f"{self.describe(left)} stays apart from {self.describe(right)}")
+
+    def need(self, outer: Item, inner: Item, axis: int) -> tuple[int, str] | None:
+        """Enclosure of inner by outer along the axis that the rule table asks for.
+
+        A rule of every side holds on both axes. A rule of two opposite sides holds on
+        the axis where the source encloses more, or on both where it encloses alike.
+        """
+        rules = self.enclosure.get((outer.name, inner.name))
+        if not rules or self.encloser(outer.name, inner) is not outer:
+            return None
+        around = self.around(outer, inner)
+        value, labels = 0, []
+        for sides, (rule_value, label) in sorted(rules.items()):
+            if sides == "every" or around[axis] >= around[1 - axis]:
+                if rule_value > value:
+                    value = rule_value
+                labels.append(label)
+        return (value, " and ".join(labels)) if labels else None
+
+    @staticmethod
+    def around(outer: Item, inner: Item) -> list[int]:
+        found = []
+        for axis in (0, 1):
+            o_lo, o_hi = _span(outer.box, axis)
+            i_lo, i_hi = _span(inner.box, axis)
+            found.append(min(i_lo - o_lo, o_hi - i_hi))
+        return found
+
+    def encloser(self, layer: str, inner: Item) -> Item | None:
+        """The shape of a layer that encloses another best, by its larger pair of sides.
+
+        Where several shapes of one layer cover a contact together, the rule binds the
+        one that holds it, and the others only keep it covered.
+        """
+        key = (layer, inner.name, inner.box)
+        if key not in self.enclosers:
+            best, score = None, None
+            shapes = self.by_name.get(layer)
+            for item in (shapes.near(inner.box) if shapes else ()):
+                around = self.around(item, inner)
+                if min(around) < 0:
+                    continue
+                rank = (max(around), min(around))
+                if score is None or rank > score:
+                    best, score = item, rank
+            self.enclosers[key] = best
+        return self.enclosers[key]
 
     @staticmethod
     def inside(first: Item, second: Item, axis: int) -> int | None:
@@ -393,10 +492,23 @@ class Retargeter:
         b_lo, b_hi = _span(second.box, axis)
         nodes = {(0, 0): a_lo, (0, 1): a_hi, (1, 0): b_lo, (1, 1): b_hi}
         items = (first, second)
-        outer = self.enclosure.get((first.name, second.name)) or self.enclosure.get((second.name, first.name))
         same = first.name == second.name or PINS.get(first.name) == second.name or PINS.get(second.name) == first.name
         least_overlap = self.widths.get(PINS.get(first.name, first.name), (0, ""))[0] if same else 0
         text = f"{self.describe(first)} joined to {self.describe(second)}"
+
+        # a contact and the shape around it keep the enclosure that the table asks for
+        inner = None if same else self.inside(first, second, axis)
+        need = self.need(items[1 - inner], items[inner], axis) if inner is not None else None
+        if need is not None:
+            outer_item, inner_item = items[1 - inner], items[inner]
+            value, label = need
+            why = f"{label}, {self.describe(outer_item)} around {self.describe(inner_item)}"
+            graph.edge(self.item_node(graph, outer_item, axis, 0), self.item_node(graph, inner_item, axis, 0),
+                       value, why)
+            graph.edge(self.item_node(graph, inner_item, axis, 1), self.item_node(graph, outer_item, axis, 1),
+                       value, why)
+            return
+
         for (p_item, p_side), (q_item, q_side) in (((0, 0), (1, 0)), ((0, 1), (1, 1)),
                                                    ((0, 0), (1, 1)), ((1, 0), (0, 1))):
             p_value, q_value = nodes[(p_item, p_side)], nodes[(q_item, q_side)]
@@ -405,10 +517,8 @@ class Retargeter:
             if p_value == q_value:
                 # A contact may sit back from a flush edge of the shape around it; shapes
                 # of one layer keep flush edges flush, so no notch opens.
-                inner = self.inside(first, second, axis) if not same and p_side == q_side else None
-                if inner is not None and {first.name, second.name} & CONTACTS:
-                    outer_item = 1 - inner
-                    a = self.item_node(graph, items[outer_item], axis, p_side)
+                if inner is not None and p_side == q_side and {first.name, second.name} & CONTACTS:
+                    a = self.item_node(graph, items[1 - inner], axis, p_side)
                     b = self.item_node(graph, items[inner], axis, p_side)
                     graph.edge(a, b, 0, text) if p_side == 0 else graph.edge(b, a, 0, text)
                 else:
@@ -416,11 +526,7 @@ class Retargeter:
                 continue
             if p_value > q_value:
                 p, q, p_value, q_value = q, p, q_value, p_value
-            sides_match = p_side == q_side
-            if sides_match:
-                limit = outer[0] if outer else 0
-            else:
-                limit = least_overlap
+            limit = 0 if p_side == q_side else least_overlap
             graph.edge(p, q, min(q_value - p_value, limit), text)
 
     # placing one axis
@@ -440,10 +546,12 @@ class Retargeter:
                     bounds.fix(high_end, width, f"cell width {_um(width)} um in {width // site} sites")
                     self.snap_pins_x(graph, bounds, pins)
                     break
-                except InfeasibleError:
+                except InfeasibleError as error:
                     width += site
+                    last = error
             else:
-                raise RetargetError(f"cell {self.source.name}: no width up to {_um(width)} um holds the x graph")
+                raise RetargetError(f"cell {self.source.name}: no width up to {_um(width - site)} um holds the "
+                                    f"x graph ({last})")
             self.fill(graph, bounds, axis)
         else:
             height = self.new["height"]
@@ -535,9 +643,9 @@ class Retargeter:
             tracks = [offset + k * pitch for k in range(-(-(bounds.low[first] + margin - offset) // pitch),
                                                           (bounds.high[last] - margin - offset) // pitch + 1)]
             if not tracks:
-                raise RetargetError(f"cell {self.source.name}: pin {label.text} on {self.where(index)} cannot reach "
-                                    f"a vertical track between {_um(bounds.low[first])} and "
-                                    f"{_um(bounds.high[last])} um")
+                raise InfeasibleError(f"cell {self.source.name}: pin {label.text} on {self.where(index)} cannot "
+                                      f"reach a vertical track between {_um(bounds.low[first])} and "
+                                      f"{_um(bounds.high[last])} um", [])
             track = min(tracks, key=lambda t: (abs(t - centre), abs(t - middle)))
             bounds.fix(first, min(start, track - margin), f"pin {label.text} across the track at x {_um(track)} um")
             bounds.fix(last, max(end, bounds.low[last], track + margin), f"pin {label.text} width")
@@ -750,14 +858,9 @@ class Retargeter:
         y_then, y_values, y_graph = self.balance(1, x_now, pins, twins)
 
         # Pairs further apart than the horizon got no edge, which is safe only while no
-        # shape moves that much against another.
+        # such pair has come within the largest spacing.
         for axis, now in ((0, x_now), (1, y_then)):
-            moves = [now[index][side] - self.boxes[index][axis + 2 * side]
-                     for index in range(len(self.rects)) for side in (0, 1)]
-            if max(moves) - min(moves) >= HORIZON:
-                raise RetargetError(
-                    f"cell {self.source.name}: shapes moved {_um(max(moves) - min(moves))} um against each "
-                    f"other in {AXES[axis]}, past the {_um(HORIZON)} um that the graph looks along the axis")
+            self.check_horizon(axis, now)
 
         width = x_values[x_graph.index["right"]]
         cell = self.emit(x_now, y_then, width)
@@ -779,6 +882,22 @@ class Retargeter:
                     packed[kit] = packed.get(kit, 0) + 1
         return Result(cell, len(x_graph) + len(y_graph), len(x_graph.edges) + len(y_graph.edges),
                       time.monotonic() - start, [(t, f, whole) for t, f, _, whole in twins], lengths, packed)
+
+    def check_horizon(self, axis, now):
+        ends = sorted((self.boxes[index][axis + 2], now[index][1]) for index in range(len(self.rects)))
+        reached, highest = [], None
+        for _, value in ends:
+            highest = value if highest is None else max(highest, value)
+            reached.append(highest)
+        sources = [end for end, _ in ends]
+        for index in range(len(self.rects)):
+            limit = self.boxes[index][axis] - self.reach - HORIZON
+            count = bisect.bisect_right(sources, limit)
+            if count and reached[count - 1] > now[index][0] - self.reach:
+                raise RetargetError(
+                    f"cell {self.source.name}: a shape that ended more than {_um(self.reach + HORIZON)} um before "
+                    f"{self.where(index)} in {AXES[axis]} has come within {_um(self.reach)} um of it, past the "
+                    f"horizon of the constraint graph")
 
     def balance(self, axis, other, pins, twins):
         """Solve, give twins their common sizes, and solve again until no size grows."""
@@ -879,4 +998,4 @@ def retarget(source: Cell, nets: list[str | None], rules: RuleTable, template: s
     try:
         return Retargeter(source, nets, rules, template, ports).run()
     except InfeasibleError as error:
-        raise RetargetError(f"cell {source.name}: {error}") from None
+        raise RetargetError(str(error)) from None

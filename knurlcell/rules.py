@@ -20,6 +20,7 @@ class Layer:
     magic: str
 
 
+SIDES = ("every", "opposite")
 KINDS = ("width", "spacing", "enclosure", "extension", "size", "area", "length", "reach")
 LAYER_COUNT = {"width": (1, 2), "spacing": (2, 2), "enclosure": (2, 2), "extension": (2, 2),
                "size": (1, 1), "area": (1, 1), "length": (2, 2), "reach": (2, 2)}
@@ -34,6 +35,7 @@ class Rule:
     deck: str
     check: str
     text: str | None
+    sides: str | None = None
 
 
 @dataclass(frozen=True)
@@ -170,8 +172,16 @@ class RuleTable:
             text = entry.get("text")
             if text is not None and not isinstance(text, str):
                 raise RuleError(f"{where}.text: expected a string, found {text!r}")
+            # enclosures hold on every side, or on two opposite sides only
+            sides = entry.get("sides")
+            if kind in ("enclosure", "extension"):
+                if sides not in SIDES:
+                    raise RuleError(f"{where}.sides: a {kind} rule holds on {' or '.join(SIDES)} sides, "
+                                    f"found {sides!r}")
+            elif sides is not None:
+                raise RuleError(f"{where}.sides: only enclosure and extension rules have sides")
             self.entries[name] = Rule(name, entry["kit"], kind, tuple(layers), str(entry["deck"]),
-                                      str(entry["check"]), text)
+                                      str(entry["check"]), text, sides)
 
         # devices
         self.devices: list[Device] = []

@@ -851,3 +851,24 @@ def test_target_lvs(work, target_views):
     kinds = compare_kinds(netlist, SCHEMATIC, CELL)
     assert all(model == "sky130_fd_pr__pfet_01v8_hvt" for name, model in kinds.items()
                if name.startswith(("XMPKP", "XMPXC"))), kinds
+
+
+# TAP in both libraries, which holds no transistor
+@pytest.fixture(scope="module")
+def tap_pairs(work):
+    found = {}
+    source = generate(ROOT / "cells" / "TAP.toml", RuleTable())
+    target = retarget(source, trace(source).nets, RuleTable(), "drp333", list(source.ports)).cell
+    for library, cell in (("drp272", source), ("drp333", target)):
+        core = write_gds(cell, work / "tap" / library / "core" / "TAP.gds")
+        mag = write_mag(cell, work / "tap" / library / "mag" / "TAP.mag")
+        assert "string LEFclass CORE WELLTAP" in mag.read_text().splitlines(), f"{mag} is not a well tap"
+        out = magic_gds(mag, work / "tap" / library / "magic" / "TAP.gds")
+        found[library] = (gds_regions(core, "TAP"), gds_regions(out, "TAP"))
+    return found
+
+
+@pytest.mark.parametrize("layer", list(LAYERS))
+@pytest.mark.parametrize("library", ["drp272", "drp333"])
+def test_tap_magic_gds_layer(tap_pairs, library, layer):
+    compare_layer(tap_pairs[library], layer, f"{library} TAP")

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import rule_table_copy
 from knurlcell.rules import DEFAULT_TABLE, RuleError, RuleTable, to_nm
 
 CASES = Path(__file__).parent / "cases"
@@ -181,3 +182,32 @@ def test_device_name_outside_bins_fails(table, kind, vt, w, l):
     message = str(caught.value)
     expected = f"{kind} {vt} w={w / 1000:g} l={l / 1000:g}"
     assert expected in message, f"message {message!r} does not name {expected!r}"
+
+
+# sides of enclosure and extension rules
+def test_every_enclosure_rule_states_its_sides(table):
+    for name, entry in table.entries.items():
+        if entry.kind in ("enclosure", "extension"):
+            assert entry.sides in ("every", "opposite"), f"{name} has sides {entry.sides!r}"
+        else:
+            assert entry.sides is None, f"{name} is a {entry.kind} rule with sides {entry.sides!r}"
+    assert table.entry("li_enclose_licon").sides == "opposite"
+    assert table.entry("diff_enclose_licon").sides == "every"
+
+
+@pytest.mark.parametrize("rule, value, message", [
+    ("li_enclose_licon", None, "li_enclose_licon.sides: a enclosure rule holds on every or opposite sides"),
+    ("li_enclose_licon", '"both"', "found 'both'"),
+    ("poly_endcap", "2", "found 2"),
+])
+def test_bad_sides_fail_naming_the_rule(tmp_path, rule, value, message):
+    with pytest.raises(RuleError, match=message):
+        RuleTable(rule_table_copy(tmp_path, rule, "sides", value))
+
+
+def test_sides_on_a_spacing_rule_fails(tmp_path):
+    path = tmp_path / "sky130.toml"
+    text = DEFAULT_TABLE.read_text()
+    path.write_text(text.replace('[rule.li_space]\n', '[rule.li_space]\nsides = "every"\n'))
+    with pytest.raises(RuleError, match="li_space.sides: only enclosure and extension rules have sides"):
+        RuleTable(path)

@@ -9,7 +9,7 @@ Every number that the layout generator uses comes from `rules/sky130.toml`. Each
 | `grid` | Manufacturing grid, 0.005 um. Every length in the file is a multiple of it. |
 | `[layer.NAME]` | `gds` layer and datatype, `magic` type names that the .mag writer uses (empty where Magic has no drawn type), and `about`, which says how Magic produces a generated layer. |
 | `[shape.NAME]` | A derived shape that a rule binds, such as `gate` (poly over diff) or `poly_licon`, given as the drawn layers that overlap to form it. |
-| `[rule.NAME]` | `kit` rule name, `kind` (width, spacing, enclosure, extension, size, area, length or reach), `layers` (one or two drawn layers or shapes), `deck` and `check` (the deck file and the rule name as that deck writes it), `text` (a piece of the deck line, where the deck has several lines of that name), `value`, `about`, `magic` (signoff's Magic run checks the rule), `klayout` (the rule is in `sky130A_mr.drc`), and a `note` where something needs saying. |
+| `[rule.NAME]` | `kit` rule name, `kind` (width, spacing, enclosure, extension, size, area, length or reach), `layers` (one or two drawn layers or shapes), `deck` and `check` (the deck file and the rule name as that deck writes it), `text` (a piece of the deck line, where the deck has several lines of that name), `value`, `sides` (for enclosure and extension rules: `every` when the rule holds on every side, `opposite` when it holds on two opposite sides only), `about`, `magic` (signoff's Magic run checks the rule), `klayout` (the rule is in `sky130A_mr.drc`), and a `note` where something needs saying. |
 | `[[device]]` | Device name, kind, threshold, Magic type and the W and L range for which the kit has a model. |
 | `[template.NAME]` | Row template: height, site, rails, routing tracks and the vertical edges of nwell, implants and diffusion. |
 
