@@ -139,6 +139,10 @@ def main(argv=None) -> int:
     rules = RuleTable()
     machine = f"{command(['nproc'])} cores (nproc) and Python {platform.python_version()}"
     date = command(["date"])
+    commit = command(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"])
+    if command(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"]):
+        commit += " with uncommitted changes"
+    date = f"{date} at commit {commit}"
     path = Path(args.report)
     path.parent.mkdir(parents=True, exist_ok=True)
 
