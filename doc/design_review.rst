@@ -18,7 +18,7 @@ The design review of the plan lists ten findings, DR1 to DR10. Each row below na
      - Partly shown. ``cells/DRP_AND2_1.v`` holds the function only, with no specify block, and ``signoff/drp272.toml`` names it for the logic check. The per-library models ``verilog/LIBRARY/CELL.v`` come with the characteriser (``drp272:liberty`` in ``signoff/pending``).
    * - DR3
      - Equal-length balance cannot be held by longest path
-     - Partly shown. The generator labels DYN_T, DYN_F, NT, NF, NS, ND and the four footer nodes in the top cell, which ``tests/test_generator.py`` checks in the written GDS and ``tests/test_mag_roundtrip.py`` in Magic's. The matching-edge solve belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1`` in ``signoff/pending``).
+     - Shown. The generator labels DYN_T, DYN_F, NT, NF, NS, ND and the four footer nodes in the top cell (``tests/test_generator.py``, ``tests/test_mag_roundtrip.py``), and the retargeter pairs nets drawn as mirror images by these labels. In y, twin shapes are placed as one at their drawn offset. In x, where a mirrored twin's edges lie in reverse order and fixed offsets between matching edges close positive cycles, both twins get the larger size and joined twins the larger overlap, solved again until nothing grows (``doc/retarget.md``). Both nets' wire lengths are measured after the solve, and a pair mirrored in whole that ends unequal stops the run, so Y_T/Y_F, NT/NF, ND/NS and FOOT_T/FOOT_F of DRP_AND2_1 end equal in every build of drp333. ``tests/test_retarget.py`` checks Y_T/Y_F and NT/NF of the real cell, and synthetic twins stretched on one side, in both orders. The locked row and2_cap_balance passes in ``signoff run signoff/drp333.toml`` (figures in the README). The Y_F fault planted after the balancing step comes with the characteriser (``knurlcell:fault:and2_yf_wire``).
    * - DR4
      - The keeper fault cannot fail the keeper bench as first written
      - Partly shown. The and2_keeper bench raises each partial input set 0.25 ns into evaluate and holds it for 1 us, and the locked row and2_keeper passes on the extracted netlist (1.94% at tt, 1.76% at ss) in ``signoff run signoff/drp272.toml``. The fault that lengthens the keeper's L is planted as ``and2_keeper_length`` and is not caught, because no stack node shares charge with a held dynamic node, so droop does not move with the keeper (``drp272:faults:and2_keeper_length`` in ``signoff/pending``). The same patch fails and2_cap_balance (fault ``and2_keeper_length_cap``).
@@ -39,7 +39,7 @@ The design review of the plan lists ten findings, DR1 to DR10. Each row below na
      - Not built yet (``knurlcell:balance_report``).
    * - DR10
      - Independent stretch placement breaks spacing and rounds into rules
-     - Not built yet; it belongs to the retargeter (``knurlcell:cell:drp333:DRP_AND2_1``).
+     - Shown. The y placement fixes one group at a time (pins, the n row low, the p row high, the shapes between centred, backgrounds tight) and propagates each fix through the graph before the next (``knurlcell.graph.Bounds``), so every choice lies between bounds that hold all earlier ones, and a centre between two grid points is rounded away from the neighbour whose spacing sets the bound below. ``tests/test_graph.py`` checks the propagation, ``tests/test_retarget.py`` checks every spacing of a stretched synthetic cell, and drc passes on DRP_AND2_1 and TAP in ``signoff run signoff/drp333.toml``. The planted fault ``rule_li_space`` moves li.3 one grid step under the kit, the solve packs 59 li1 pairs of DRP_AND2_1 to it, and drc catches it.
 
 Cases from the second review
 ----------------------------
