@@ -17,3 +17,24 @@ def write_whole(path: str | Path, write: Callable[[Path], None]) -> Path:
     finally:
         partial.unlink(missing_ok=True)
     return path
+
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def gds_problem(path: str | Path) -> str | None:
+    """Why a file cannot be read as GDS, or None.
+
+    The HEADER record is looked for before any reader sees the file, because gdstk only
+    reports a failed read and KLayout guesses the format from the contents.
+    """
+    try:
+        with open(path, "rb") as handle:
+            head = handle.read(len(GDS_HEADER))
+    except FileNotFoundError:
+        return "no such file"
+    except OSError as error:
+        return f"cannot read ({error.strerror})"
+    if head != GDS_HEADER:
+        return "not a GDS file (no HEADER record at the start)"
+    return None

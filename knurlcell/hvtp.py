@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .files import gds_problem
 from .rules import DEFAULT_TABLE, RuleError, RuleTable
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class CheckError(Exception):
@@ -47,18 +47,9 @@ class Result:
 
 
 def read_layout(path: Path) -> db.Layout:
-    try:
-        with open(path, "rb") as handle:
-            head = handle.read(len(GDS_HEADER))
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such file") from None
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read ({error.strerror})") from None
-
-    # Refuse anything without a GDS HEADER record before reading, because KLayout
-    # guesses the format from the contents and accepts several others.
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file (no HEADER record at the start)")
+    problem = gds_problem(path)
+    if problem:
+        raise CheckError(f"{path}: {problem}")
     layout = db.Layout()
     try:
         layout.read(str(path))

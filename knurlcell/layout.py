@@ -7,10 +7,10 @@ from pathlib import Path
 import gdstk
 import klayout.db as db
 
+from .files import gds_problem
 from .geometry import Cell, GeometryError, Label, Rect
 from .rules import RuleError, RuleTable
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class LayoutError(ValueError):
@@ -145,19 +145,9 @@ class Reader:
         return cell
 
     def open_cell(self):
-        try:
-            with open(self.path, "rb") as handle:
-                head = handle.read(len(GDS_HEADER))
-        except FileNotFoundError:
-            raise LayoutError(f"{self.path}: cell {self.cell_name}: no such file") from None
-        except OSError as error:
-            raise LayoutError(f"{self.path}: cell {self.cell_name}: cannot read ({error.strerror})") from None
-
-        # Refuse a file without a GDS HEADER record before gdstk reads it, because gdstk
-        # only reports a failed read and prints its reason to stderr.
-        if head != GDS_HEADER:
-            raise LayoutError(f"{self.path}: cell {self.cell_name}: not a GDS file "
-                              f"(no HEADER record at the start)")
+        problem = gds_problem(self.path)
+        if problem:
+            raise LayoutError(f"{self.path}: cell {self.cell_name}: {problem}")
         try:
             library = gdstk.read_gds(str(self.path), unit=1e-9)
         except OSError as error:

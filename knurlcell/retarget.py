@@ -258,10 +258,6 @@ class Retargeter:
         elif layer in self.widths:
             graph.edge(first, last, self.widths[layer][0], f"{self.widths[layer][1]}, {what}")
 
-        # Keep half the layer's spacing to each cell side, or what the source kept if
-        # that was less, so that abutted cells stay apart.
-        # In x, every edge keeps its offset from its half-site column as the columns move
-        # to the target pitch, so the cell starts out legal, mirrored and on its tracks.
         # In x, every edge keeps its offset from its half-site column as the columns move
         # to the target pitch, so the cell starts out legal, mirrored and on its tracks.
         # Edges left of the middle may move right of that place and edges right of it may
@@ -283,6 +279,8 @@ class Retargeter:
                 else:
                     graph.edge(node, high_end, right - place, f"{what} keeps its column or moves toward the middle")
 
+        # Keep half the layer's spacing to each cell side, or what the source kept if
+        # that was less, so that abutted cells stay apart.
         half = self.half_space(layer)
         if not tied[0]:
             graph.edge(low_end, first, min(lo, half), f"{what} clear of the {('left', 'bottom')[axis]} side")
@@ -373,12 +371,7 @@ class Retargeter:
                     continue
                 need = self.need(outer, inner, axis)
                 if need and o_lo <= i_lo and i_hi <= o_hi:
-                    value, label = need
-                    text = f"{label}, {self.describe(outer)} around {self.describe(inner)}"
-                    graph.edge(self.item_node(graph, outer, axis, 0), self.item_node(graph, inner, axis, 0),
-                               value, text)
-                    graph.edge(self.item_node(graph, inner, axis, 1), self.item_node(graph, outer, axis, 1),
-                               value, text)
+                    self.enclose(graph, axis, outer, inner, need)
 
         # derived shapes keep no spacing to a shape they are made of
         if set(first.edges) & set(second.edges) and not drawn:
@@ -426,6 +419,12 @@ class Retargeter:
                     value = rule_value
                 labels.append(label)
         return (value, " and ".join(labels)) if labels else None
+
+    def enclose(self, graph, axis, outer: Item, inner: Item, need: tuple[int, str]) -> None:
+        value, label = need
+        why = f"{label}, {self.describe(outer)} around {self.describe(inner)}"
+        graph.edge(self.item_node(graph, outer, axis, 0), self.item_node(graph, inner, axis, 0), value, why)
+        graph.edge(self.item_node(graph, inner, axis, 1), self.item_node(graph, outer, axis, 1), value, why)
 
     @staticmethod
     def around(outer: Item, inner: Item) -> list[int]:
@@ -500,13 +499,7 @@ class Retargeter:
         inner = None if same else self.inside(first, second, axis)
         need = self.need(items[1 - inner], items[inner], axis) if inner is not None else None
         if need is not None:
-            outer_item, inner_item = items[1 - inner], items[inner]
-            value, label = need
-            why = f"{label}, {self.describe(outer_item)} around {self.describe(inner_item)}"
-            graph.edge(self.item_node(graph, outer_item, axis, 0), self.item_node(graph, inner_item, axis, 0),
-                       value, why)
-            graph.edge(self.item_node(graph, inner_item, axis, 1), self.item_node(graph, outer_item, axis, 1),
-                       value, why)
+            self.enclose(graph, axis, items[1 - inner], items[inner], need)
             return
 
         for (p_item, p_side), (q_item, q_side) in (((0, 0), (1, 0)), ((0, 1), (1, 1)),

@@ -1,6 +1,8 @@
 # Shared test fixtures
 
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,17 @@ from knurlcell.rules import DEFAULT_TABLE, RuleTable
 @pytest.fixture(scope="session")
 def rules():
     return RuleTable()
+
+
+@pytest.fixture(scope="session")
+def layout_cases(tmp_path_factory) -> Path:
+    # GDS cases are written from their script at test time, because no GDS is committed
+    maker = Path(__file__).parent / "cases" / "make_layout_cases.py"
+    folder = tmp_path_factory.mktemp("layout_cases")
+    done = subprocess.run([sys.executable, str(maker), str(folder)], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
 
 
 def rule_table_copy(folder: Path, rule: str, key: str, value: str | None) -> Path:

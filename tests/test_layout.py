@@ -51,13 +51,8 @@ def say(text: str):
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory) -> Path:
-    # GDS cases are written from their script at test time, because no GDS is committed
-    folder = tmp_path_factory.mktemp("layout_cases")
-    done = subprocess.run([sys.executable, str(MAKER), str(folder)], capture_output=True, text=True,
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+def written(layout_cases) -> Path:
+    return layout_cases
 
 
 def case(folder: Path, name: str) -> tuple[Path, str]:

@@ -1,7 +1,5 @@
 # Net and device tracer tests
 
-import subprocess
-import sys
 import time
 import tomllib
 from collections import Counter
@@ -19,7 +17,6 @@ from knurlcell.trace import Device, TraceError, compare_devices, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-MAKER = CASES / "make_layout_cases.py"
 AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -47,13 +44,8 @@ def say(text: str):
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory) -> Path:
-    # GDS cases are written from their script at test time, because no GDS is committed
-    folder = tmp_path_factory.mktemp("trace_cases")
-    done = subprocess.run([sys.executable, str(MAKER), str(folder)], capture_output=True, text=True,
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+def written(layout_cases) -> Path:
+    return layout_cases
 
 
 def read_case(folder: Path, name: str, rules) -> Cell:
