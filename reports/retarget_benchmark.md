@@ -2,17 +2,17 @@
 
 # Retargeter benchmark
 
-Synthetic drp272 cells of repeated contacted poly and li1 columns in four rows were retargeted to drp333 with knurlcell.retarget.retarget, their nets taken from knurlcell.trace.trace. The run was made on Sun Dec 20 01:55:42 UTC 2026 at commit c969ccb with uncommitted changes on a machine with 8 cores (nproc) and Python 3.11.7. Each size ran once in one process, so the times carry the noise of a single run.
+Synthetic drp272 cells of repeated contacted poly and li1 columns in four rows were retargeted to drp333 with knurlcell.retarget.retarget, their nets taken from knurlcell.trace.trace. The run was made on Sun Dec 20 01:58:40 UTC 2026 at commit b5087ac on a machine with 8 cores (nproc) and Python 3.11.7. Each size ran once in one process, so the times carry the noise of a single run.
 
 | Rectangles | Source width (um) | Graph nodes | Graph edges | Trace (s) | Retarget (s) | Target width (um) |
 |---:|---:|---:|---:|---:|---:|---:|
-| 104 | 3.68 | 420 | 2406 | 0.00 | 0.08 | 3.84 |
-| 992 | 37.72 | 3972 | 28606 | 0.03 | 1.25 | 39.36 |
-| 9992 | 382.72 | 39972 | 294102 | 0.19 | 39.99 | 399.36 |
+| 104 | 3.68 | 420 | 2406 | 0.00 | 0.11 | 3.84 |
+| 992 | 37.72 | 3972 | 28606 | 0.04 | 1.68 | 39.36 |
+| 9992 | 382.72 | 39972 | 294102 | 0.30 | 38.97 | 399.36 |
 
 The retarget time grows with the rectangle count n as n to the power shown below, taken between neighbouring sizes. Where the larger cell was refused, its time up to the refusal is used and the edge count is missing.
 
 | From | To | Exponent of time | Exponent of edges |
 |---:|---:|---:|---:|
-| 104 | 992 | 1.24 | 1.10 |
-| 992 | 9992 | 1.50 | 1.01 |
+| 104 | 992 | 1.22 | 1.10 |
+| 992 | 9992 | 1.36 | 1.01 |
