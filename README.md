@@ -120,9 +120,9 @@ Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fa
 
 | Run | Machine | Wall time |
 |---|---|---|
-| `bash .ci/run` on a clean clone of 6db5b24, empty HOME | 8 cores | 110 s |
-| the same under `taskset -c 0,1` | 2 cores | 157 s (252 s of CPU, 4.2 core-minutes of the 100 allowed) |
+| `bash .ci/run` on a clean clone of 4330061, empty HOME | 8 cores | 138 s |
+| `bash .ci/run` on a clean clone of 5b4d204 under `taskset -c 0,1`, empty HOME | 2 cores | 208 s (328 s of CPU, 5.5 core-minutes of the 100 allowed) |
 
-Most of the time goes to the 607 unit tests (70 s on 2 cores) and to `signoff run`, whose checks run side by side. At f744751, with 341 unit tests, `pytest --durations` under `taskset -c 0,1` put the study's real run at 24 s and the balance bench's schematic run at 16 s, and `signoff run` took about 70 s, most of it in logic, the two benches and the three planted faults.
+Most of the time goes to the 822 unit tests (69 s on 2 cores) and to the two `signoff run`s, whose checks run side by side. Retargeting both cells takes about 2 s. At f744751, with 341 unit tests, `pytest --durations` under `taskset -c 0,1` put the sizing study's real run at 24 s and the balance bench's schematic run at 16 s.
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.
