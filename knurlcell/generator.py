@@ -40,6 +40,13 @@ def _um(value, where: str, grid: int) -> int:
     return nm
 
 
+def separation(first: tuple[int, int, int, int], second: tuple[int, int, int, int]) -> float:
+    """Distance between two boxes, corner to corner where they lie diagonally apart."""
+    dx = max(second[0] - first[2], first[0] - second[2], 0)
+    dy = max(second[1] - first[3], first[1] - second[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
 class Generator:
     """Draws a cell from its placement description and schematic in a row template."""
 
@@ -447,10 +454,10 @@ class Generator:
         others = [(f"{other[0]} diffusion", *other[1:5]) for other in self.diffs]
         others += [(f"tap[{other[0]}]", *other[1:5]) for other in self.taps]
         for what, ox0, oy0, ox1, oy1 in others:
-            dx, dy = max(ox0 - x1, x0 - ox1, 0), max(oy0 - top, bottom - oy1, 0)
-            if dx * dx + dy * dy < space * space:
+            distance = separation((x0, bottom, x1, top), (ox0, oy0, ox1, oy1))
+            if distance < space:
                 raise DescriptionError(
-                    f"{where}: {box} comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from the {what} at "
+                    f"{where}: {box} comes {distance / 1000:.3f} um from the {what} at "
                     f"x {ox0 / 1000:g} um, under {self.rules.kit_names['diff_space']} {space / 1000:g} um")
 
         # tap, contacts centred on it, li1 to the rail
@@ -491,10 +498,10 @@ class Generator:
                 for chain_row, dx0, dy0, dx1, dy1, _ in self.diffs:
                     if chain_row != row:
                         continue
-                    dx, dy = max(dx0 - x1, x0 - dx1, 0), max(dy0 - high, low - dy1, 0)
-                    if dx * dx + dy * dy < space * space:
+                    distance = separation((x0, low, x1, high), (dx0, dy0, dx1, dy1))
+                    if distance < space:
                         raise DescriptionError(
-                            f"{where}: {implant} over the tap comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from "
+                            f"{where}: {implant} over the tap comes {distance / 1000:.3f} um from "
                             f"the {row} diffusion at x {dx0 / 1000:g} um, under "
                             f"{self.rules.kit_names['implant_opposite_space']} {space / 1000:g} um")
                 found.append((implant, x0, low, x1, high))
@@ -594,10 +601,10 @@ class Generator:
             for name, (gx0, gy0, gx1, gy1) in gates.items():
                 if self.hvt(name):
                     continue
-                dx, dy = max(x0 - gx1, gx0 - x1, 0), max(y0 - gy1, gy0 - y1, 0)
-                if dx * dx + dy * dy < clearance * clearance:
+                distance = separation((x0, y0, x1, y1), (gx0, gy0, gx1, gy1))
+                if distance < clearance:
                     raise DescriptionError(
-                        f"{where} comes {(dx * dx + dy * dy) ** 0.5 / 1000:.3f} um from the standard-Vt "
+                        f"{where} comes {distance / 1000:.3f} um from the standard-Vt "
                         f"gate of {name}, under {self.rules.kit_names['hvtp_gate_space']} {clearance / 1000:g} um")
         return [tuple(island) for island in islands]
 

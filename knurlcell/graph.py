@@ -125,7 +125,7 @@ class Bounds:
             raise InfeasibleError(
                 f"{graph.name}: needs {lowest[high_end] / 1000:g} um, the span is {span / 1000:g} um",
                 [])
-        self.low = [value if value is not None else None for value in lowest]
+        self.low = list(lowest)
         self.high = [span - value if value is not None else None for value in to_top]
         missing = [graph.names[node] for node in range(len(graph))
                    if self.low[node] is None or self.high[node] is None]

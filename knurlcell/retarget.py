@@ -48,7 +48,8 @@ TEMPLATE_EDGES = {("nwell", 0): "nwell_bottom", ("nwell", 1): "nwell_top",
                   ("diff", 0): "ndiff_bottom", ("diff", 1): "pdiff_top"}
 
 AXES = ("x", "y")
-ROUNDS = 8                     # fixed-point rounds for pins and twins
+ROUNDS = 8                     # fixed-point rounds of the twin sizes
+WIDEN = 8                      # sites that the x graph may add to the mapped width
 HORIZON = 2000                 # nm past the largest spacing that the sweep looks along the axis
 
 
@@ -131,6 +132,9 @@ class Retargeter:
         self.mates: dict[int, list[tuple[int, int]]] = {}
         self.spacing, self.enclosure, self.widths, self.sizes = self.rule_index()
         self.reach = max([value for value, _ in self.spacing.values()] + [0])
+
+        # a pin keeps room for a contact on each side of its track
+        self.margin = self.sizes.get("mcon", (0, ""))[0] // 2 // self.grid * self.grid
 
     def where(self, index: int) -> str:
         x0, y0, x1, y1 = self.boxes[index]
@@ -523,7 +527,7 @@ class Retargeter:
             graph.edge(p, q, min(q_value - p_value, limit), text)
 
     # placing one axis
-    def place(self, axis: int, other, pins, twins, extra) -> tuple[list[int], Graph]:
+    def place(self, axis: int, other, pins, extra) -> tuple[list[int], Graph]:
         graph = self.build(axis, other, extra)
         low_end, high_end = (graph.index["left"], graph.index["right"]) if axis == 0 else \
             (graph.index["bottom"], graph.index["top"])
@@ -532,7 +536,7 @@ class Retargeter:
             graph.longest(low_end)
             site = self.new["site_width"]
             width = -(-self.column_map(self.size[0], 1) // site) * site
-            for _ in range(ROUNDS):
+            for _ in range(WIDEN):
                 try:
                     bounds = Bounds(graph, low_end, high_end, width)
                     bounds.fix(low_end, 0, "origin")
@@ -621,7 +625,7 @@ class Retargeter:
         of the cell, and grows toward it, so mirrored pins stay mirrored.
         """
         pitch, offset = self.new["vtrack_pitch"], self.new["vtrack_offset"]
-        margin = self.sizes.get("mcon", (0, ""))[0] // 2 // self.grid * self.grid
+        margin = self.margin
         middle = bounds.low[graph.index["right"]] // 2
         # left half from the left, right half from the right
         width = self.size[0]
@@ -633,8 +637,7 @@ class Retargeter:
             start = min(max(self.placed_x(index, 0, bounds, graph), bounds.low[first]), bounds.high[first])
             end = min(max(self.placed_x(index, 1, bounds, graph), bounds.low[last]), bounds.high[last])
             centre = (start + end) // 2
-            tracks = [offset + k * pitch for k in range(-(-(bounds.low[first] + margin - offset) // pitch),
-                                                          (bounds.high[last] - margin - offset) // pitch + 1)]
+            tracks = self.tracks(bounds.low[first] + margin, bounds.high[last] - margin, pitch, offset)
             if not tracks:
                 raise InfeasibleError(f"cell {self.source.name}: pin {label.text} on {self.where(index)} cannot "
                                       f"reach a vertical track between {_um(bounds.low[first])} and "
@@ -695,7 +698,7 @@ class Retargeter:
     def snap_pin_y(self, graph, bounds, index, label, place, pitch, offset):
         """Place a pin so that a track crosses it with room for a contact on each side."""
         height = self.boxes[index][3] - self.boxes[index][1]
-        margin = self.sizes.get("mcon", (0, ""))[0] // 2 // self.grid * self.grid
+        margin = self.margin
         lowest, highest = self.low(graph, bounds, index, 1, 0), self.high(graph, bounds, index, 1, 0)
         if place == "low":
             want = lowest
@@ -704,8 +707,7 @@ class Retargeter:
         else:
             want = (lowest + self.high(graph, bounds, index, 1, 1) - height) // 2 // self.grid * self.grid
         choices = []
-        for k in range(-(-(lowest + margin - offset) // pitch), (highest + height - margin - offset) // pitch + 1):
-            track = offset + k * pitch
+        for track in self.tracks(lowest + margin, highest + height - margin, pitch, offset):
             low, high = max(lowest, track + margin - height), min(highest, track - margin)
             if low <= high:
                 value = min(max(want, low), high)
@@ -739,10 +741,9 @@ class Retargeter:
         return down + self.grid if spacing_below else down
 
     @staticmethod
-    def track_inside(lo, hi, pitch, offset):
-        first = -(-(lo - offset) // pitch)
-        track = offset + first * pitch
-        return track if track <= hi else None
+    def tracks(lo: int, hi: int, pitch: int, offset: int) -> list[int]:
+        """Tracks from lo to hi, both included."""
+        return [offset + k * pitch for k in range(-(-(lo - offset) // pitch), (hi - offset) // pitch + 1)]
 
     # twins
     def twins(self) -> list[tuple[str, str, list[tuple[int, int]], bool]]:
@@ -836,7 +837,7 @@ class Retargeter:
     # whole run
     def run(self) -> Result:
         start = time.monotonic()
-        pins = self.pin_shapes()
+        pins = self.pins = self.pin_shapes()
         twins = self.twins()
         self.mates = {}
         for _, _, pairs, _ in twins:
@@ -895,12 +896,12 @@ class Retargeter:
     def balance(self, axis, other, pins, twins):
         """Solve, give twins their common sizes, and solve again until no size grows."""
         if axis == 1:
-            values, graph = self.place(axis, other, pins, twins, [])
+            values, graph = self.place(axis, other, pins, [])
             return self.positions(graph, values, axis), values, graph
         held: dict[int, int] = {}
         extra: list[tuple] = []
         for _ in range(ROUNDS):
-            values, graph = self.place(axis, other, pins, twins, extra)
+            values, graph = self.place(axis, other, pins, extra)
             now = self.positions(graph, values, axis)
             more = self.twin_edges(twins, now, held)
             if more == extra:
@@ -936,10 +937,10 @@ class Retargeter:
         cell = Cell(self.source.name, self.rules, self.template, width=width, height=self.new["height"])
         for index, rect in enumerate(self.rects):
             (x0, x1), (y0, y1) = x_now[index], y_now[index]
-            cell.add(rect.layer, x0, y0, x1, y1, self.nets[index] if index < len(self.nets) else rect.net)
+            cell.add(rect.layer, x0, y0, x1, y1, self.nets[index])
 
         # labels ride on the shape under them; pins sit on a track crossing
-        pins = {id(label): index for index, label in self.pin_shapes()}
+        pins = {id(label): index for index, label in self.pins}
         for label in self.source.labels:
             base = label.layer.removesuffix("_label")
             base = {"nwell": "nwell_pin", "pwell": "pwell_pin"}.get(base, base)
@@ -954,20 +955,19 @@ class Retargeter:
             x = min(max(label.x - box[0] + x0, x0), x1)
             y = min(max(label.y - box[1] + y0, y0), y1)
             if id(label) in pins:
-                x = self.track_inside(x0, x1, self.new["vtrack_pitch"], self.new["vtrack_offset"])
-                y = self.nearest_track(y0, y1, y, self.new["htrack_pitch"], self.new["htrack_offset"])
-                if x is None or y is None:
+                across = self.tracks(x0 + self.margin, x1 - self.margin, self.new["vtrack_pitch"],
+                                     self.new["vtrack_offset"])
+                along = self.tracks(y0 + self.margin, y1 - self.margin, self.new["htrack_pitch"],
+                                    self.new["htrack_offset"])
+                if not across or not along:
                     raise RetargetError(f"cell {self.source.name}: pin {label.text} missed its track crossing")
+                x = min(across, key=lambda t: (abs(t - x), t))
+                y = min(along, key=lambda t: (abs(t - y), t))
             if rect_is_rail(label, self.source):
                 y = 0 if label.y == 0 else cell.height
             cell.label(label.layer, x, y, label.text, label.pin)
         cell.ports = [Port(port.name, port.direction, port.use) for port in self.ports]
         return cell
-
-    @staticmethod
-    def nearest_track(lo, hi, want, pitch, offset):
-        tracks = [offset + k * pitch for k in range(-(-(lo - offset) // pitch), (hi - offset) // pitch + 1)]
-        return min(tracks, key=lambda t: (abs(t - want), t)) if tracks else None
 
 
 def rect_is_rail(label: Label, source: Cell) -> bool:
