@@ -3,11 +3,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP := build/.installed
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/hd333.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install drp272 drp333 lef placement test unit hvtp signoff clean
+# kit cells that the retargeter is tried on; never part of a knurlcell library
+KIT_CELLS := inv_1 inv_4 nand2_1 nor2_1 nand3_1 or2_1 a21oi_1 o21ai_0 a22oi_1 mux2_1 xnor2_1 dfrtp_1
+KIT_CHECKS := drc,abutment,lvs,lef
 
-all: drp272 drp333
+.PHONY: all install drp272 drp333 hd272 hd333 lef placement test unit hvtp signoff clean
+
+all: drp272 drp333 hd333
 
 # package and its imports
 install: $(STAMP)
@@ -23,6 +27,18 @@ drp272: $(STAMP)
 drp333: drp272
 	$(PYTHON) -m knurlcell.cli retarget --source build/drp272 --out build/drp333
 	$(PYTHON) -m knurlcell.cli site drp333 --out build/drp333/lef/site.lef
+
+# kit test library: GDS, LEF and SPICE of each kit cell, copied unchanged from PDK_ROOT
+hd272: $(STAMP)
+	$(PYTHON) scripts/kit_library.py --out build/hd272 $(KIT_CELLS)
+
+# The kit test library in 3.33 um rows, with TAP. A cell that does not come out is left
+# out and stands on signoff/pending; a run that ends without its summary fails.
+hd333: hd272 drp272
+	@mkdir -p build/hd333
+	$(PYTHON) -m knurlcell.cli retarget --source build/hd272 --out build/hd333 | tee build/hd333/retarget.txt
+	@grep -q '^retarget: [0-9]* of [0-9]* cells written' build/hd333/retarget.txt
+	$(PYTHON) -m knurlcell.cli retarget --source build/drp272 --out build/hd333 TAP
 
 # refresh the committed LEF from the build
 lef: drp272 drp333
@@ -47,10 +63,12 @@ signoff: drp272 drp333
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: drp272 drp333
+test: drp272 drp333 hd333
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory hvtp
 	$(MAKE) --no-print-directory signoff
+	@echo "== $(SIGNOFF) run signoff/hd333.toml --only $(KIT_CHECKS)"
+	$(SIGNOFF) run signoff/hd333.toml --only $(KIT_CHECKS)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -9,14 +9,15 @@ from pathlib import Path
 
 from .gds import write_gds
 from .generator import DescriptionError, generate
+from .geometry import GeometryError
 from .layout import LayoutError, read_gds
 from .lef import LefError, write_lef, write_site_lef
-from .lefread import LefReadError, read_ports
+from .lefread import LefReadError, read_macro
 from .magic import MagicError, write_mag
 from .picture import write_png
 from .retarget import RetargetError, retarget
 from .rules import RuleError, RuleTable
-from .trace import TraceError, compare_devices, trace
+from .trace import TraceError, compare_result, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,6 +62,30 @@ def write_views(cell, out: Path, png: bool) -> list[Path]:
     return written
 
 
+# what stops one cell of a run, while the run goes on with the next
+CELL_ERRORS = (LayoutError, LefReadError, TraceError, RetargetError, MagicError, LefError, GeometryError)
+
+
+def views(out: Path, name: str) -> list[Path]:
+    return [out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag", out / "lef" / f"{name}.lef",
+            out / "png" / f"{name}.png"]
+
+
+def move_cell(name: str, source: Path, out: Path, rules: RuleTable, args) -> dict:
+    """Read, trace, solve and check one cell, then write its views; a failure writes nothing."""
+    ports, port_shapes = read_macro(source / "lef" / f"{name}.lef", name)
+    cell = read_gds(source / "gds" / f"{name}.gds", name, rules, args.source_template, port_shapes)
+    traced = trace(cell)
+    result = retarget(cell, traced.nets, rules, args.template, ports)
+    changed = compare_result(traced, trace(result.cell))
+    if changed:
+        raise RetargetError(f"cell {name}: the result differs from the source in {len(changed)} places",
+                            [f"cell {name}: {line}" for line in changed])
+    write_views(result.cell, out, not args.no_png)
+    return {"result": result, "size": f"{result.cell.width / 1000:g} x {result.cell.height / 1000:g}",
+            "rects": len(result.cell.rects), "graph": f"{result.nodes}/{result.edges}"}
+
+
 def command_retarget(args) -> int:
     rules = RuleTable(args.rules)
     source = Path(args.source)
@@ -69,26 +94,49 @@ def command_retarget(args) -> int:
         print(f"knurlcell: no source cells in {source / 'gds'}", file=sys.stderr)
         return 2
     out = Path(args.out)
+    rows = []
     for name in names:
-        # read, trace and solve before anything is written
-        cell = read_gds(source / "gds" / f"{name}.gds", name, rules, args.source_template)
-        ports = read_ports(source / "lef" / f"{name}.lef", name)
-        traced = trace(cell)
-        result = retarget(cell, traced.nets, rules, args.template, ports)
-        changed = compare_devices(traced.devices, trace(result.cell).devices)
-        if changed:
-            raise RetargetError(f"cell {name}: the devices differ from the source's: " + "; ".join(changed))
-        write_views(result.cell, out, not args.no_png)
+        start = time.monotonic()
+        try:
+            done = move_cell(name, source, out, rules, args)
+        except CELL_ERRORS as error:
+            # Remove views of the cell from an earlier run, so that none outlives a failure.
+            for path in views(out, name):
+                path.unlink(missing_ok=True)
+            seconds = time.monotonic() - start
+            problems = getattr(error, "problems", None) or [str(error)]
+            print(f"{name}: failed after {seconds:.2f} s, {len(problems)} problem"
+                  f"{'s' if len(problems) > 1 else ''}:", file=sys.stderr, flush=True)
+            for problem in problems:
+                print(f"  {problem}", file=sys.stderr, flush=True)
+            rows.append((name, "failed", "", "", "", seconds, problems[0].removeprefix(f"cell {name}").lstrip(":, ")))
+            continue
 
+        result = done["result"]
         twins = ", ".join(f"{t}/{f} {result.lengths[t] / 1000:g}/{result.lengths[f] / 1000:g} um"
                           for t, f, _ in result.twins)
-        print(f"{name}: {result.cell.width / 1000:g} x {result.cell.height / 1000:g} um, "
-              f"{len(result.cell.rects)} rectangles, {result.nodes} nodes, {result.edges} edges, "
-              f"{result.seconds:.2f} s" + (f"; wire {twins}" if twins else ""))
+        print(f"{name}: {done['size']} um, {done['rects']} rectangles, {result.nodes} nodes, "
+              f"{result.edges} edges, {result.seconds:.2f} s" + (f"; wire {twins}" if twins else ""), flush=True)
         if result.packed:
             print(f"{name}: spacings at their rule: " +
-                  ", ".join(f"{kit} {count}" for kit, count in sorted(result.packed.items())))
-    return 0
+                  ", ".join(f"{kit} {count}" for kit, count in sorted(result.packed.items())), flush=True)
+        rows.append((name, "written", done["size"], str(done["rects"]), done["graph"],
+                     time.monotonic() - start, ""))
+
+    print_summary(rows)
+    return 1 if any(row[1] == "failed" for row in rows) else 0
+
+
+def print_summary(rows):
+    heads = ("cell", "result", "size um", "rectangles", "nodes/edges", "seconds", "first problem")
+    cells = [(name, result, size, rects, graph, f"{seconds:.2f}", reason[:160])
+             for name, result, size, rects, graph, seconds, reason in rows]
+    widths = [max(len(str(row[column])) for row in [heads] + cells) for column in range(len(heads) - 1)]
+    print("retarget summary")
+    for row in [heads] + cells:
+        print("  " + "  ".join(str(value).ljust(width) for value, width in zip(row, widths)) + "  " + row[-1])
+    failed = sum(row[1] == "failed" for row in rows)
+    print(f"retarget: {len(rows) - failed} of {len(rows)} cells written, {failed} failed", flush=True)
 
 
 def command_site(args) -> int:

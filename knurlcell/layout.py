@@ -14,7 +14,18 @@ from .rules import RuleError, RuleTable
 
 
 class LayoutError(ValueError):
-    pass
+    """Every problem of one cell, or the one reason that its file cannot be read."""
+
+    def __init__(self, text: str, problems: list[str] | None = None):
+        super().__init__(text)
+        self.problems = problems or [text]
+
+
+# Layers that may hold the cell outline: the kit's GDS uses 236/0, Magic writes 235/4
+OUTLINES = ("prboundary", "boundary")
+
+# The drawing under each pin purpose, where there is one
+PIN_BASES = {"li1_pin": "li1", "met1_pin": "met1", "nwell_pin": "nwell", "pwell_pin": "pwell"}
 
 
 def _um(nm: float) -> str:
@@ -25,28 +36,33 @@ def _point(x: float, y: float) -> str:
     return f"({_um(x)}, {_um(y)}) um"
 
 
+def _box(box) -> str:
+    return f"{_point(box[0], box[1])} to {_point(box[2], box[3])}"
+
+
 class Reader:
-    def __init__(self, path: Path, cell_name: str, rules: RuleTable):
+    def __init__(self, path: Path, cell_name: str, rules: RuleTable,
+                 lef_shapes: dict[str, list[tuple[str, int, int, int, int]]] | None = None):
         self.path = path
         self.cell_name = cell_name
         self.rules = rules
-        self.by_gds = {layer.gds: layer.name for layer in rules.layers.values()}
+        self.lef_shapes = lef_shapes or {}
+        self.problems: list[str] = []
 
-    def fail(self, text: str):
-        raise LayoutError(f"{self.path}: cell {self.cell_name}, {text}")
+    def problem(self, text: str):
+        self.problems.append(text)
 
     def named(self, name: str) -> str:
-        if name not in self.rules.layers:
-            return name
-        number, datatype = self.rules.layers[name].gds
-        return f"{name} ({number}/{datatype})"
+        number, datatype = self.rules.layer(name).gds
+        return name if name.endswith(f" {number}/{datatype}") else f"{name} ({number}/{datatype})"
 
-    def layer_name(self, number: int, datatype: int, what: str, x: float, y: float) -> str:
-        name = self.by_gds.get((number, datatype))
-        if name is None:
-            self.fail(f"layer {number}/{datatype}: {what} at {_point(x, y)} is on a layer "
-                      f"that the rule table {self.rules.path} does not list")
-        return name
+    def layer_name(self, number: int, datatype: int, what: str, x: float, y: float) -> str | None:
+        layer = self.rules.layer_by_gds((number, datatype))
+        if layer is None:
+            self.problem(f"layer {number}/{datatype}: {what} at {_point(x, y)} is on a layer that neither "
+                         f"the rule table {self.rules.path} nor the kit's layer map lists")
+            return None
+        return layer.name
 
     def whole(self, value: float) -> int | None:
         nm = round(value)
@@ -54,27 +70,30 @@ class Reader:
             return None
         return nm
 
-    def points(self, polygon, name: str) -> list[tuple[int, int]]:
+    def points(self, polygon, name: str) -> list[tuple[int, int]] | None:
         found = []
         for x, y in polygon.points:
             nx, ny = self.whole(x), self.whole(y)
             if nx is None or ny is None:
-                self.fail(f"layer {name} ({polygon.layer}/{polygon.datatype}): vertex {_point(x, y)} "
-                          f"is off the {self.rules.grid} nm grid")
+                self.problem(f"layer {self.named(name)}: vertex {_point(x, y)} is off the {self.rules.grid} nm grid")
+                return None
             found.append((nx, ny))
         return found
 
-    def rects(self, polygon) -> tuple[str, list[tuple[int, int, int, int]]]:
+    def rects(self, polygon) -> tuple[str, list[tuple[int, int, int, int]]] | None:
         x, y = polygon.points[0]
         name = self.layer_name(polygon.layer, polygon.datatype, "polygon", x, y)
-        corners = self.points(polygon, name)
+        corners = self.points(polygon, name) if name else None
+        if corners is None:
+            return None
 
         # reject slanted edges
         for index, (xa, ya) in enumerate(corners):
             xb, yb = corners[(index + 1) % len(corners)]
             if xa != xb and ya != yb:
-                self.fail(f"layer {name} ({polygon.layer}/{polygon.datatype}): edge from "
-                          f"{_point(xa, ya)} to {_point(xb, yb)} is not Manhattan")
+                self.problem(f"layer {self.named(name)}: edge from {_point(xa, ya)} to {_point(xb, yb)} "
+                             f"is not Manhattan")
+                return None
 
         # keep a drawn rectangle exactly as it is
         xs = sorted({x for x, _ in corners})
@@ -88,11 +107,13 @@ class Reader:
         for piece in shape.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
             box = piece.bbox()
             if not piece.is_box():
-                self.fail(f"layer {self.named(name)}: polygon at {_point(*corners[0])} gives a slab "
-                          f"{_point(box.left, box.bottom)} to {_point(box.right, box.top)} that is not a rectangle")
+                self.problem(f"layer {self.named(name)}: polygon at {_point(*corners[0])} gives a slab "
+                             f"{_point(box.left, box.bottom)} to {_point(box.right, box.top)} that is not a rectangle")
+                return None
             slabs.append((box.left, box.bottom, box.right, box.top))
         if not slabs:
-            self.fail(f"layer {self.named(name)}: polygon at {_point(*corners[0])} has no area")
+            self.problem(f"layer {self.named(name)}: polygon at {_point(*corners[0])} has no area")
+            return None
         return name, stack(slabs)
 
     def read(self, template: str) -> Cell:
@@ -104,45 +125,97 @@ class Reader:
         cell = Cell(self.cell_name, self.rules, template)
 
         # read shapes, cutting polygons into rectangles
-        pins: list[tuple[str, list[Rect]]] = []
+        pins: list[tuple[str, list[int]]] = []
         for polygon in top.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
-            name, boxes = self.rects(polygon)
-            drawn = []
+            found = self.rects(polygon)
+            if found is None:
+                continue
+            name, boxes = found
+            first = len(cell.rects)
             for x0, y0, x1, y1 in boxes:
                 try:
-                    drawn.append(cell.add(name, x0, y0, x1, y1))
+                    cell.add(name, x0, y0, x1, y1)
                 except GeometryError as error:
-                    raise LayoutError(f"{self.path}: {error}") from None
-            if name.endswith("_pin"):
-                pins.append((name, drawn))
+                    self.problem(str(error))
+            if name in PIN_BASES:
+                pins.append((name, list(range(first, len(cell.rects)))))
 
-        # read labels and mark those on pin shapes
+        # Read labels. Those on a label purpose name nets, and mark pins where they sit on
+        # a pin shape; text on any other layer is carried with the shapes.
         for text in top.get_labels(apply_repetitions=True, depth=None):
             x, y = text.origin
             name = self.layer_name(text.layer, text.texttype, f"label '{text.text}'", x, y)
-            if not name.endswith("_label"):
-                self.fail(f"layer {name} ({text.layer}/{text.texttype}): label '{text.text}' at "
-                          f"{_point(x, y)} is not on a label layer")
+            if name is None:
+                continue
             nx, ny = self.whole(x), self.whole(y)
             if nx is None or ny is None:
-                self.fail(f"layer {name} ({text.layer}/{text.texttype}): label '{text.text}' at "
-                          f"{_point(x, y)} is off the {self.rules.grid} nm grid")
-            base = name.removesuffix("_label")
-            pin = any(rect.contains(nx, ny) for rect in cell.on(f"{base}_pin"))
+                self.problem(f"layer {self.named(name)}: label '{text.text}' at {_point(x, y)} "
+                             f"is off the {self.rules.grid} nm grid")
+                continue
+            pin = False
+            if name.endswith("_label"):
+                base = name.removesuffix("_label")
+                pin = any(rect.contains(nx, ny) for rect in cell.on(f"{base}_pin"))
             cell.labels.append(Label(name, nx, ny, text.text, pin))
 
         # Check pins per drawn polygon, because a cut pin polygon has slabs away from its label.
-        for name, drawn in pins:
+        for name, indices in pins:
+            drawn = [cell.rects[index] for index in indices]
             base = name.removesuffix("_pin")
-            marked = [label for label in cell.labels if label.layer == f"{base}_label"
-                      and any(rect.contains(label.x, label.y) for rect in drawn)]
-            if not marked:
-                first = drawn[0]
-                self.fail(f"layer {self.named(name)}: pin shape without a label at "
-                          f"{_point(first.x0, first.y0)} to {_point(first.x1, first.y1)}")
+            if any(label.layer == f"{base}_label" and rect.contains(label.x, label.y)
+                   for label in cell.labels for rect in drawn):
+                continue
+            owner = self.pin_owner(cell, name, drawn)
+            if owner:
+                for index in indices:
+                    rect = cell.rects[index]
+                    cell.rects[index] = Rect(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, owner)
 
         self.frame(cell)
+        if self.problems:
+            head = f"{self.path}: cell {self.cell_name}"
+            raise LayoutError(f"{head}, " + f"; {head}, ".join(self.problems),
+                              [f"{head}, {text}" for text in self.problems])
         return cell
+
+    def pin_owner(self, cell: Cell, name: str, drawn: list[Rect]) -> str | None:
+        """The port of a pin square with no label of its own.
+
+        It is the port whose pin label sits on a drawn shape that the square touches, or
+        else the one whose LEF port covers the square.
+        """
+        base = PIN_BASES[name]
+        square = db.Region()
+        for rect in drawn:
+            square.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        square.merge()
+        under = db.Region()
+        for rect in cell.on(base):
+            under.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        touched = under.merged().interacting(square)
+        named = sorted({label.text for label in cell.labels
+                        if label.pin and label.layer == f"{name.removesuffix('_pin')}_label"
+                        and touched.interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))).count()})
+        box = square.bbox()
+        place = _box((box.left, box.bottom, box.right, box.top))
+        if len(named) == 1:
+            return named[0]
+        if len(named) > 1:
+            self.problem(f"layer {self.named(name)}: pin shape without a label at {place} touches "
+                         f"{base} that carries the pins {', '.join(named)}")
+            return None
+        covering = sorted({port for port, shapes in self.lef_shapes.items() for layer, *rect in shapes
+                           if layer == base and rect[0] <= box.left and rect[1] <= box.bottom
+                           and box.right <= rect[2] and box.top <= rect[3]})
+        if len(covering) == 1:
+            return covering[0]
+        if covering:
+            self.problem(f"layer {self.named(name)}: pin shape without a label at {place} lies under the "
+                         f"LEF ports {', '.join(covering)}")
+        else:
+            self.problem(f"layer {self.named(name)}: pin shape without a label at {place}: no pin label "
+                         f"sits on the {base} it touches and no LEF port covers it")
+        return None
 
     def open_cell(self):
         problem = gds_problem(self.path)
@@ -159,17 +232,20 @@ class Reader:
         return cells[self.cell_name]
 
     def frame(self, cell: Cell):
-        bounds = cell.on("prboundary")
+        bounds = sorted({(rect.x0, rect.y0, rect.x1, rect.y1) for layer in OUTLINES for rect in cell.on(layer)})
+        names = " or ".join(self.named(layer) for layer in OUTLINES)
         if not bounds:
-            self.fail(f"layer {self.named('prboundary')}: no prboundary rectangle, so the cell has no size")
+            self.problem(f"layer {names}: no outline rectangle, so the cell has no size")
+            return
         if len(bounds) > 1:
-            places = ", ".join(f"{_point(rect.x0, rect.y0)} to {_point(rect.x1, rect.y1)}" for rect in bounds)
-            self.fail(f"layer {self.named('prboundary')}: {len(bounds)} rectangles ({places}), expected one")
+            places = ", ".join(_box(bound) for bound in bounds)
+            self.problem(f"layer {names}: {len(bounds)} outline rectangles ({places}), expected one")
+            return
         bound = bounds[0]
-        if (bound.x0, bound.y0) != (0, 0):
-            self.fail(f"layer {self.named('prboundary')}: lower-left corner at {_point(bound.x0, bound.y0)}, "
-                      f"expected the origin")
-        cell.width, cell.height = bound.x1, bound.y1
+        if (bound[0], bound[1]) != (0, 0):
+            self.problem(f"layer {names}: lower-left corner at {_point(bound[0], bound[1])}, expected the origin")
+            return
+        cell.width, cell.height = bound[2], bound[3]
 
 
 def stack(slabs: list[tuple[int, int, int, int]]) -> list[tuple[int, int, int, int]]:
@@ -184,6 +260,10 @@ def stack(slabs: list[tuple[int, int, int, int]]) -> list[tuple[int, int, int, i
     return [tuple(box) for box in sorted(joined, key=lambda box: (box[1], box[0]))]
 
 
-def read_gds(path, cell_name: str, rules: RuleTable, template: str) -> Cell:
-    """One cell of a GDS file, flattened, as rectangles and labels of the rule table's layers."""
-    return Reader(Path(path), cell_name, rules).read(template)
+def read_gds(path, cell_name: str, rules: RuleTable, template: str,
+             lef_shapes: dict[str, list[tuple[str, int, int, int, int]]] | None = None) -> Cell:
+    """One cell of a GDS file, flattened, as rectangles and labels of the rule table's and the kit's layers.
+
+    lef_shapes, the port rectangles of the cell's LEF by port, give unlabelled pin squares their port.
+    """
+    return Reader(Path(path), cell_name, rules, lef_shapes).read(template)

@@ -87,10 +87,18 @@ def pin_shapes(cell: Cell) -> dict[str, dict[str, list[Rect]]]:
         found.setdefault(label.text, {}).setdefault(layer, [])
         found[label.text][layer] += [rect for rect in shapes if rect not in found[label.text][layer]]
 
-    # reject pin shapes with no label
+    # Take a pin square with no label of its own into the port that the reader gave it,
+    # and refuse any other.
+    ports = {port.name for port in cell.ports}
     for rect in cell.rects:
-        if rect.layer.endswith("_pin") and rect not in owner:
+        if not rect.layer.endswith("_pin") or rect in owner:
+            continue
+        if rect.net not in ports:
             raise LefError(f"cell {cell.name}: {rect.layer} shape {_corners(rect)} has no pin label")
+        layer = rect.layer.removesuffix("_pin")
+        shapes = found.setdefault(rect.net, {}).setdefault(layer, [])
+        if rect not in shapes:
+            shapes.append(rect)
     return found
 
 

@@ -45,6 +45,11 @@ def statements(text: str) -> list[tuple[int, list[str]]]:
 
 def read_ports(path, cell_name: str) -> list[Port]:
     """Ports of one MACRO, in the order of its PIN blocks."""
+    return read_macro(path, cell_name)[0]
+
+
+def read_macro(path, cell_name: str) -> tuple[list[Port], dict[str, list[tuple[str, int, int, int, int]]]]:
+    """Ports of one MACRO, and the rectangles of each port's PORT blocks by LEF layer, in nm."""
     path = Path(path)
     try:
         text = path.read_bytes().decode("ascii")
@@ -62,26 +67,36 @@ def read_ports(path, cell_name: str) -> list[Port]:
         raise LefReadError(f"{path}: no MACRO {cell_name}")
 
     ports: list[Port] = []
+    shapes: dict[str, list[tuple[str, int, int, int, int]]] = {}
     pin = None
     block = None
+    layer = None
     for number, words in lines[begin + 1:]:
         where = f"{path}:{number}: MACRO {cell_name}"
         head = words[0]
 
-        # skip PORT and OBS up to their END
+        # read the rectangles of PORT, skip OBS, each up to its END
         if block is not None:
             if words == ["END"]:
                 block = None
             elif head == "END" or head in ("PIN", "MACRO"):
                 raise LefReadError(f"{where}: {block} has no END before '{' '.join(words)}'")
+            elif block == "PORT" and head == "LAYER":
+                layer = words[1] if len(words) > 1 else None
+            elif block == "PORT" and head == "RECT":
+                if layer is None:
+                    raise LefReadError(f"{where}, PIN {pin['name']}: RECT before any LAYER")
+                shapes.setdefault(pin["name"], []).append((layer,) + rect_nm(words, where))
             continue
         if head in ("PORT", "OBS"):
-            block = head
+            if head == "PORT" and pin is None:
+                raise LefReadError(f"{where}: PORT outside a PIN")
+            block, layer = head, None
             continue
 
         if pin is None:
             if words == ["END", cell_name]:
-                return check(ports, path, cell_name)
+                return check(ports, path, cell_name), shapes
             if head == "PIN":
                 if any(port.name == words[1] for port in ports):
                     raise LefReadError(f"{where}: PIN {words[1]} appears twice")
@@ -108,6 +123,16 @@ def read_ports(path, cell_name: str) -> list[Port]:
                 raise LefReadError(f"{where}, PIN {pin['name']}: unknown USE '{' '.join(words[1:])}'")
             pin["use"] = USES[words[1]]
     raise LefReadError(f"{path}: MACRO {cell_name} has no END {cell_name}")
+
+
+def rect_nm(words: list[str], where: str) -> tuple[int, int, int, int]:
+    # RECT MASK n x0 y0 x1 y1 names a mask first
+    values = words[3:] if len(words) > 2 and words[1] == "MASK" else words[1:]
+    try:
+        x0, y0, x1, y1 = (round(float(value) * 1000) for value in values)
+    except ValueError:
+        raise LefReadError(f"{where}: cannot read '{' '.join(words)}' as RECT x0 y0 x1 y1") from None
+    return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
 
 
 def check(ports: list[Port], path: Path, cell_name: str) -> list[Port]:

@@ -23,7 +23,7 @@ PAINT_ORDER = ["nwell", "pwell", "scnfet", "scpfet", "scpfethvt",
 MASK_HINTS = {"nsdm": "NSDM", "psdm": "PSDM", "hvtp": "HVTP", "npc": "NPC"}
 
 # Layers with no paint of their own
-UNPAINTED = {"prboundary", "areaid_sc", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin",
+UNPAINTED = {"prboundary", "boundary", "text", "areaid_sc", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin",
              "li1_label", "li1_pin", "met1_label", "met1_pin"}
 
 DRAWN = {"nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"}
@@ -63,8 +63,9 @@ def box_units(box: db.Box, where: str) -> str:
 
 def paint(cell: Cell) -> dict[str, db.Region]:
     """Magic paint for each type, as merged regions in nm."""
-    # check layers
-    unknown = {rect.layer for rect in cell.rects} - DRAWN - UNPAINTED - set(MASK_HINTS)
+    # Check layers. The kit's markers and outline have no paint, and the GDS alone carries them.
+    unknown = {rect.layer for rect in cell.rects if cell.rules.carried(rect.layer) is None} \
+        - DRAWN - UNPAINTED - set(MASK_HINTS)
     if unknown:
         raise MagicError(f"cell {cell.name}: no Magic paint for layers {', '.join(sorted(unknown))}")
 
@@ -179,7 +180,7 @@ def label_lines(cell: Cell) -> list[str]:
 
     # write internal net names
     for label in cell.labels:
-        if label.pin:
+        if label.pin or not label.layer.endswith("_label"):
             continue
         kind = cell.rules.layer(label.layer).magic
         where = f"cell {cell.name}, label {label.text}"

@@ -14,12 +14,14 @@ from .rules import RuleTable
 
 
 class RetargetError(ValueError):
-    pass
+    def __init__(self, text: str, problems: list[str] | None = None):
+        super().__init__(text)
+        self.problems = problems or [text]
 
 
 # Layers by role
 SOLID = {"diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2"}
-BACKGROUND = {"nwell", "nsdm", "psdm", "hvtp", "npc", "areaid_sc", "prboundary"}
+BACKGROUND = {"nwell", "nsdm", "psdm", "hvtp", "npc", "areaid_sc", "prboundary", "boundary"}
 PINS = {"li1_pin": "li1", "met1_pin": "met1"}
 MARKERS = {"nwell_pin", "pwell_pin"}
 CONDUCTORS = ("poly", "li1", "met1", "met2")
@@ -120,9 +122,13 @@ class Retargeter:
         self.rects = source.rects
         self.boxes = [(r.x0, r.y0, r.x1, r.y1) for r in self.rects]
         self.size = (source.width, source.height)
-        for index, rect in enumerate(self.rects):
-            if rect.layer not in SOLID | BACKGROUND | set(PINS) | MARKERS:
-                raise RetargetError(f"cell {source.name}: layer {rect.layer} of shape "
+        # Shapes on layers without a role here, such as the kit's markers, are carried
+        self.carried = {index for index, rect in enumerate(self.rects)
+                        if rect.layer not in SOLID | BACKGROUND | set(PINS) | MARKERS}
+        for index in self.carried:
+            layer = self.rects[index].layer
+            if layer != "text" and rules.carried(layer) is None:
+                raise RetargetError(f"cell {source.name}: layer {layer} of shape "
                                     f"{self.where(index)} has no place in the retargeter")
         self.items = self.make_items()
         self.by_name: dict[str, Bins] = {}
@@ -142,7 +148,7 @@ class Retargeter:
 
     # shapes and derived shapes
     def make_items(self) -> list[Item]:
-        kept = SOLID | (BACKGROUND - {"areaid_sc", "prboundary"}) | set(PINS)
+        kept = SOLID | (BACKGROUND - {"areaid_sc", "prboundary", "boundary"}) | set(PINS)
         items = [Item(rect.layer, self.boxes[index], (index,) * 4, index)
                  for index, rect in enumerate(self.rects) if rect.layer in kept]
         by_layer: dict[str, Bins] = {}
@@ -218,6 +224,9 @@ class Retargeter:
         return graph
 
     def shape_edges(self, graph, index, axis, low_end, high_end, extent):
+        if index in self.carried:
+            self.carry_edges(graph, index, axis, low_end, high_end, extent)
+            return
         rect, box = self.rects[index], self.boxes[index]
         lo, hi = _span(box, axis)
         first, last = self.node(graph, index, axis, 0), self.node(graph, index, axis, 1)
@@ -294,6 +303,29 @@ class Retargeter:
             graph.edge(last, high_end, min(extent - hi, 0), f"{what} inside the cell")
         if tied[1] and not tied[0]:
             graph.edge(low_end, first, min(lo, 0), f"{what} inside the cell")
+
+    def carry_edges(self, graph, index, axis, low_end, high_end, extent):
+        """Tie each edge of a carried shape to the same edge of a shape that it marks.
+
+        The edge keeps its offset from the nearest such edge, so a marker moves and
+        stretches with what it marks. A shape that marks nothing keeps its offset from
+        the cell side nearer to it.
+        """
+        box, what = self.boxes[index], self.where(index)
+        marked = [other for other, rect in enumerate(self.rects)
+                  if other not in self.carried and rect.layer not in BACKGROUND and self.touching(index, other)]
+        for side in (0, 1):
+            value = box[axis + 2 * side]
+            node = self.node(graph, index, axis, side)
+            if marked:
+                other = min(marked, key=lambda m: (abs(self.boxes[m][axis + 2 * side] - value), m))
+                graph.equal(self.node(graph, other, axis, side), node, value - self.boxes[other][axis + 2 * side],
+                            f"{what} moves with {self.where(other)}")
+            elif 2 * value <= extent:
+                graph.equal(low_end, node, value, f"{what} keeps its place from the {('left', 'bottom')[axis]} side")
+            else:
+                graph.equal(high_end, node, value - extent,
+                            f"{what} keeps its place from the {('right', 'top')[axis]} side")
 
     def column_map(self, value: int, side: int) -> int:
         """The x of an edge on the target's half-site columns, at its offset from the nearest one.
@@ -561,7 +593,8 @@ class Retargeter:
     def fill(self, graph, bounds, axis):
         # left half low, right half high, shapes across the middle and backgrounds tight
         middle = self.size[0]
-        solid = [index for index, rect in enumerate(self.rects) if rect.layer not in BACKGROUND]
+        solid = [index for index, rect in enumerate(self.rects)
+                 if rect.layer not in BACKGROUND and index not in self.carried]
         left = [index for index in solid if 2 * self.boxes[index][2] <= middle]
         right = [index for index in solid if 2 * self.boxes[index][0] > middle]
         for index in sorted(left, key=lambda i: (self.boxes[i][0], i)):
@@ -660,7 +693,8 @@ class Retargeter:
                      if rect.layer == "diff" and box[3] <= self.old["nwell_bottom"]), default=0)
         p_bottom = min((box[1] for box, rect in zip(self.boxes, self.rects)
                         if rect.layer == "diff" and box[1] >= self.old["nwell_bottom"]), default=self.size[1])
-        solid = [index for index, rect in enumerate(self.rects) if rect.layer not in BACKGROUND]
+        solid = [index for index, rect in enumerate(self.rects)
+                 if rect.layer not in BACKGROUND and index not in self.carried]
         low = [index for index in solid if self.boxes[index][3] <= n_top]
         high = [index for index in solid if self.boxes[index][1] >= p_bottom]
 
@@ -921,35 +955,53 @@ class Retargeter:
             if label.text in ("VPWR", "VGND"):
                 continue
             base = label.layer.removesuffix("_label")
-            marked = [self.boxes[index] for index, rect in enumerate(self.rects)
+            marked = [index for index, rect in enumerate(self.rects)
                       if rect.layer == f"{base}_pin" and rect.contains(label.x, label.y)]
             under = [index for index, rect in enumerate(self.rects)
                      if rect.layer == base and rect.contains(label.x, label.y)]
             if not under:
                 raise RetargetError(f"cell {self.source.name}: pin {label.text} has no {base} shape under "
                                     f"({_um(label.x)}, {_um(label.y)})")
-            same = [index for index in under if self.boxes[index] in marked]
-            pins.append((same[0] if same else max(under, key=lambda i: (self.boxes[i][2] - self.boxes[i][0]) *
-                                                  (self.boxes[i][3] - self.boxes[i][1])), label))
+
+            # A pin drawn as the whole wire moves with the wire, and a pin square, as the
+            # kit draws them, moves on its own within the wire.
+            same = [index for index in under if any(self.boxes[index] == self.boxes[pin] for pin in marked)]
+            if same:
+                pins.append((same[0], label))
+            elif marked:
+                pins.append((min(marked, key=lambda i: (self.area(i), i)), label))
+            else:
+                pins.append((max(under, key=lambda i: (self.area(i), -i)), label))
         return pins
+
+    def area(self, index: int) -> int:
+        x0, y0, x1, y1 = self.boxes[index]
+        return (x1 - x0) * (y1 - y0)
 
     def emit(self, x_now, y_now, width) -> Cell:
         cell = Cell(self.source.name, self.rules, self.template, width=width, height=self.new["height"])
         for index, rect in enumerate(self.rects):
             (x0, x1), (y0, y1) = x_now[index], y_now[index]
-            cell.add(rect.layer, x0, y0, x1, y1, self.nets[index])
+            cell.add(rect.layer, x0, y0, x1, y1, self.nets[index] if self.nets[index] is not None else rect.net)
 
         # labels ride on the shape under them; pins sit on a track crossing
         pins = {id(label): index for index, label in self.pins}
         for label in self.source.labels:
-            base = label.layer.removesuffix("_label")
-            base = {"nwell": "nwell_pin", "pwell": "pwell_pin"}.get(base, base)
-            under = [index for index, rect in enumerate(self.rects)
-                     if rect.layer == base and rect.contains(label.x, label.y)]
-            if not under:
-                raise RetargetError(f"cell {self.source.name}: label {label.text} has no {base} shape under it")
-            index = pins.get(id(label), min(under, key=lambda i: (self.boxes[i][2] - self.boxes[i][0]) *
-                                            (self.boxes[i][3] - self.boxes[i][1])))
+            if label.layer.endswith("_label"):
+                base = label.layer.removesuffix("_label")
+                base = {"nwell": "nwell_pin", "pwell": "pwell_pin"}.get(base, base)
+                under = [index for index, rect in enumerate(self.rects)
+                         if rect.layer == base and rect.contains(label.x, label.y)]
+                if not under:
+                    raise RetargetError(f"cell {self.source.name}: label {label.text} has no {base} shape under it")
+            else:
+                # free text rides on the shape under it, or keeps its place in the outline
+                under = [index for index, rect in enumerate(self.rects) if rect.contains(label.x, label.y)
+                         and rect.layer not in BACKGROUND]
+                if not under:
+                    cell.label(label.layer, *self.outline_point(label.x, label.y, width), label.text, label.pin)
+                    continue
+            index = pins.get(id(label), min(under, key=lambda i: (self.area(i), i)))
             (x0, x1), (y0, y1) = x_now[index], y_now[index]
             box = self.boxes[index]
             x = min(max(label.x - box[0] + x0, x0), x1)
@@ -968,6 +1020,13 @@ class Retargeter:
             cell.label(label.layer, x, y, label.text, label.pin)
         cell.ports = [Port(port.name, port.direction, port.use) for port in self.ports]
         return cell
+
+
+    def outline_point(self, x: int, y: int, width: int) -> tuple[int, int]:
+        """A point at the same share of the outline, on the grid."""
+        def scale(value, old, new):
+            return round(value * new / old / self.grid) * self.grid if old else value
+        return scale(x, self.size[0], width), scale(y, self.size[1], self.new["height"])
 
 
 def rect_is_rail(label: Label, source: Cell) -> bool:

@@ -123,6 +123,7 @@ class RuleTable:
             self.layers[name] = Layer(name, (gds[0], gds[1]), str(entry.get("magic", "")))
         if not self.layers:
             raise RuleError(f"{self.path}: no [layer.*] entries")
+        self.kit_layers = self.read_layer_map(data.get("layer_map"))
 
         # derived shapes
         self.shapes: dict[str, tuple[str, ...]] = {}
@@ -214,6 +215,31 @@ class RuleTable:
         for name, entry in data.get("template", {}).items():
             self.templates[name] = Template(name, entry, self.grid, f"{self.path}: template.{name}")
 
+    def read_layer_map(self, name) -> dict[tuple[int, int], str]:
+        """The kit's own names of its GDS layers, from the map file that the table names."""
+        if name is None:
+            return {}
+        if not isinstance(name, str):
+            raise RuleError(f"{self.path}: layer_map {name!r} is not a file name")
+        path = self.path.parent / name
+        try:
+            with open(path, "rb") as handle:
+                entries = tomllib.load(handle).get("kit_layer")
+        except FileNotFoundError:
+            raise RuleError(f"{self.path}: layer map {path} not found") from None
+        except tomllib.TOMLDecodeError as error:
+            raise RuleError(f"{path}: not valid TOML ({error})") from None
+        if not isinstance(entries, dict) or not entries:
+            raise RuleError(f"{path}: no [kit_layer] entries")
+        found = {}
+        for key, value in entries.items():
+            numbers = key.split("/")
+            if (len(numbers) != 2 or not all(n.isdigit() and int(n) < 65536 for n in numbers)
+                    or not isinstance(value, str) or not value or " " in value):
+                raise RuleError(f"{path}: kit_layer '{key}' = {value!r} is not 'LAYER/DATATYPE' = \"name\"")
+            found[(int(numbers[0]), int(numbers[1]))] = value
+        return found
+
     def rule(self, name: str) -> int:
         if name not in self.rules:
             raise RuleError(f"{self.path}: no rule '{name}'")
@@ -225,15 +251,32 @@ class RuleTable:
         return self.entries[name]
 
     def layer(self, name: str) -> Layer:
-        if name not in self.layers:
+        if name in self.layers:
+            return self.layers[name]
+        carried = self.carried(name)
+        if carried is None:
             raise RuleError(f"{self.path}: unknown layer '{name}'")
-        return self.layers[name]
+        return carried
 
     def layer_by_gds(self, gds: tuple[int, int]) -> Layer | None:
+        """The table's layer on these GDS numbers, else the kit's, else None."""
         for layer in self.layers.values():
             if layer.gds == gds:
                 return layer
+        if gds in self.kit_layers:
+            return Layer(f"{self.kit_layers[gds]} {gds[0]}/{gds[1]}", gds, "")
         return None
+
+    def carried(self, name: str) -> Layer | None:
+        """A layer of the kit's map that the table gives no role, named 'kitname L/D'."""
+        kit_name, _, numbers = name.rpartition(" ")
+        parts = numbers.split("/")
+        if len(parts) != 2 or not all(part.isdigit() for part in parts):
+            return None
+        gds = (int(parts[0]), int(parts[1]))
+        if self.kit_layers.get(gds) != kit_name or any(layer.gds == gds for layer in self.layers.values()):
+            return None
+        return Layer(name, gds, "")
 
     def template(self, name: str) -> Template:
         if name not in self.templates:

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -47,6 +47,8 @@ class Traced:
     nets: list[str | None]
     devices: list[Device]
     net_names: set[str]
+    keys: dict[str, tuple] = field(default_factory=dict)
+    places: dict[str, str] = field(default_factory=dict)
 
 
 def _um(nm: float) -> str:
@@ -150,13 +152,48 @@ class Tracer:
                          for index, rect in enumerate(self.shapes)]
 
         devices = self.devices()
-        return Traced(self.by_shape[:count], devices, set(names.values()) | self.well_names)
+        keys, places = self.identities(nets, names, count)
+        return Traced(self.by_shape[:count], devices, set(names.values()) | self.well_names, keys, places)
+
+    def identities(self, nets: Nets, names: dict[int, str], count: int) -> tuple[dict[str, tuple], dict[str, str]]:
+        """Each net as the set of drawn shapes that it holds, which a move leaves alone.
+
+        A net of diffusion alone, between two gates, holds no drawn shape of its own, so it
+        is known by the drawn diffusion that it lies in and the poly of the gates beside it.
+        """
+        drawn: dict[int, list[int]] = {}
+        for index in range(count):
+            if self.shapes[index].layer in CONDUCTING:
+                drawn.setdefault(nets.find(index), []).append(index)
+        pieces: dict[int, list[Rect]] = {}
+        for offset, piece in enumerate(self.pieces):
+            pieces.setdefault(nets.find(count + offset), []).append(piece)
+        diffs = [(index, rect) for index, rect in enumerate(self.rects) if rect.layer == "diff"]
+        polys = [(index, rect) for index, rect in enumerate(self.rects) if rect.layer == "poly"]
+
+        keys, places = {}, {}
+        for root, name in names.items():
+            if root in drawn:
+                keys[name] = ("shapes", frozenset(drawn[root]))
+                first = min(drawn[root], key=lambda index: corners(self.shapes[index]) + (index,))
+                rect = self.shapes[first]
+                places[name] = f"{rect.layer} {_box(corners(rect))}"
+            elif root in pieces:
+                found = pieces[root]
+                inside = frozenset(index for _, index in meeting([(-1, rect) for rect in found], diffs, touch=False))
+                beside = frozenset(index for _, index in meeting([(-1, rect) for rect in found], polys, touch=True))
+                keys[name] = ("diffusion", inside, beside)
+                first = min(corners(rect) for rect in found)
+                places[name] = f"diffusion {_box(first)}"
+        return keys, places
 
     def name(self, nets: Nets) -> dict[int, str]:
         """Net names by root, from the labels or from the lower-left corner of the first shape."""
         found: dict[int, tuple[str, tuple[int, int]]] = {}
         self.well_names = set()
         for label in self.cell.labels:
+            if not label.layer.endswith("_label"):
+                continue
             base = label.layer.removesuffix("_label")
             if base not in WIRES:
                 self.well_names.add(label.text)
@@ -344,3 +381,68 @@ def changes(old: Device, new: Device) -> str:
                 before, after = f"{_um(before)} um", f"{_um(after)} um"
             words.append(f"{label} {before} in the source, {after} in the target")
     return ", ".join(words)
+
+
+def compare_result(source: Traced, target: Traced) -> list[str]:
+    """Opens, joins and device changes of a moved cell, one line each.
+
+    Both cells hold the same drawn shapes in the same order, so each target net is known
+    by the source shapes that it holds, whatever it is called.
+    """
+    lines = []
+    by_key = {key: name for name, key in source.keys.items()}
+    mapped: dict[str, str] = {}
+
+    # opens: one source net over several target nets
+    pieces: dict[str, list[str]] = {}
+    owners: dict[int, str] = {}
+    for name, key in source.keys.items():
+        if key[0] == "shapes":
+            for index in key[1]:
+                owners[index] = name
+    for name, key in target.keys.items():
+        if key in by_key:
+            mapped[name] = by_key[key]
+        if key[0] == "shapes":
+            held = sorted({owners[index] for index in key[1] if index in owners})
+            for source_name in held:
+                pieces.setdefault(source_name, []).append(name)
+            if len(held) > 1:
+                lines.append(f"joined: {' and '.join(describe(source, net) for net in held)} are one net in "
+                             f"the target, at {target.places[name]}")
+            elif held:
+                mapped.setdefault(name, held[0])
+    for source_name, parts in sorted(pieces.items()):
+        if len(parts) > 1:
+            places = ", ".join(target.places[part] for part in sorted(parts, key=target.places.get))
+            lines.append(f"opened: {describe(source, source_name)} is {len(parts)} nets in the target, "
+                         f"at {places}")
+    for name, key in sorted(source.keys.items()):
+        if key[0] == "diffusion" and name not in mapped.values():
+            lines.append(f"opened or joined: {describe(source, name)} is no net of its own in the target")
+
+    # devices, paired by the drawn poly and diffusion that form them
+    def ranked(devices):
+        groups: dict[tuple[int, int], list[Device]] = {}
+        for device in devices:
+            groups.setdefault((device.poly, device.diff), []).append(device)
+        return {key: sorted(group, key=lambda d: (d.x, d.y)) for key, group in groups.items()}
+
+    old, new = ranked(source.devices), ranked(target.devices)
+    for key in sorted(set(old) | set(new)):
+        before, after = old.get(key, []), new.get(key, [])
+        for first, second in zip(before, after):
+            ends = sorted(mapped.get(net, "?") for net in (second.source, second.drain))
+            moved = replace(second, gate=mapped.get(second.gate, "?"), source=ends[0], drain=ends[1])
+            if moved.key() != first.key():
+                lines.append(f"changed {first.text()}: {changes(first, moved)}, at "
+                             f"{_point(second.x, second.y)} um in the target")
+        lines += [f"missing from the target: {device.text()}" for device in before[len(after):]]
+        lines += [f"extra in the target: {device.text()}" for device in after[len(before):]]
+    return lines
+
+
+def describe(traced: Traced, name: str) -> str:
+    if name.startswith("net_"):
+        return f"the unlabelled net of {traced.places.get(name, name)}"
+    return f"net {name}"

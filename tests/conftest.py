@@ -1,6 +1,7 @@
 # Shared test fixtures
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +38,12 @@ def rule_table_copy(folder: Path, rule: str, key: str, value: str | None) -> Pat
     line = rf"^{re.escape(key)} = .*\n"
     assert len(re.findall(line, block, flags=re.M)) == 1, f"[rule.{rule}] has no single '{key}'"
     block = re.sub(line, "" if value is None else f"{key} = {value}\n", block, flags=re.M)
+    return write_table(folder, text[:start] + block + text[end:])
+
+
+def write_table(folder: Path, text: str) -> Path:
+    """A rule table of this text, with the kit layer map that it names beside it."""
     path = folder / "sky130.toml"
-    path.write_text(text[:start] + block + text[end:])
+    path.write_text(text)
+    shutil.copy(DEFAULT_TABLE.parent / "sky130_layer_map.toml", folder)
     return path

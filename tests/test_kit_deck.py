@@ -9,7 +9,7 @@ from knurlcell import kitdeck
 from knurlcell.kitdeck import DeckError, check_rule, compare, read_deck
 from knurlcell.rules import DEFAULT_TABLE, RuleError, RuleTable
 
-from conftest import rule_table_copy
+from conftest import rule_table_copy, write_table
 
 TABLE = RuleTable()
 DECK_CACHE: dict = {}
@@ -148,8 +148,7 @@ def test_bad_kind_or_layers_fail(tmp_path, key, value, words):
 def test_shape_of_unknown_layer_fails(tmp_path):
     text = DEFAULT_TABLE.read_text().replace('[shape.gate]\nfrom = ["poly", "diff"]',
                                              '[shape.gate]\nfrom = ["poly", "nokit"]')
-    path = tmp_path / "sky130.toml"
-    path.write_text(text)
+    path = write_table(tmp_path, text)
     with pytest.raises(RuleError, match=r"shape\.gate: unknown layer 'nokit'"):
         RuleTable(path)
 

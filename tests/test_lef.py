@@ -14,6 +14,8 @@ from knurlcell.geometry import Port
 from knurlcell.lef import LefError, antenna_areas, lef_text, macro_class, site_lef_text, write_lef, write_site_lef
 from knurlcell.rules import DEFAULT_TABLE, RuleTable
 
+from conftest import write_table
+
 ROOT = Path(__file__).resolve().parent.parent
 AND2 = ROOT / "cells" / "DRP_AND2_1.toml"
 CASES = Path(__file__).parent / "cases"
@@ -375,8 +377,7 @@ def test_site_lef_follows_the_rule_table(tmp_path):
     text = DEFAULT_TABLE.read_text()
     head = "[template.drp333]\nheight = 3.33\n"
     assert text.count(head) == 1, f"{DEFAULT_TABLE}: no single drp333 height"
-    path = tmp_path / "sky130.toml"
-    path.write_text(text.replace(head, "[template.drp333]\nheight = 3.335\n"))
+    path = write_table(tmp_path, text.replace(head, "[template.drp333]\nheight = 3.335\n"))
     lines = site_lef_text(RuleTable(path), "drp333").splitlines()
     assert "  SIZE 0.48 BY 3.335 ;" in lines, f"site LEF {lines}"
 
@@ -399,8 +400,7 @@ def test_site_lef_without_site_width_fails(tmp_path):
     text = DEFAULT_TABLE.read_text()
     line = "site_width = 0.48\n"
     assert text.count(line) == 1, f"{DEFAULT_TABLE}: no single drp333 site_width"
-    path = tmp_path / "sky130.toml"
-    path.write_text(text.replace(line, ""))
+    path = write_table(tmp_path, text.replace(line, ""))
     with pytest.raises(LefError) as caught:
         site_lef_text(RuleTable(path), "drp333")
     message = str(caught.value)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import rule_table_copy
+from conftest import rule_table_copy, write_table
 from knurlcell.rules import DEFAULT_TABLE, RuleError, RuleTable, to_nm
 
 CASES = Path(__file__).parent / "cases"
@@ -206,8 +206,7 @@ def test_bad_sides_fail_naming_the_rule(tmp_path, rule, value, message):
 
 
 def test_sides_on_a_spacing_rule_fails(tmp_path):
-    path = tmp_path / "sky130.toml"
     text = DEFAULT_TABLE.read_text()
-    path.write_text(text.replace('[rule.li_space]\n', '[rule.li_space]\nsides = "every"\n'))
+    path = write_table(tmp_path, text.replace('[rule.li_space]\n', '[rule.li_space]\nsides = "every"\n'))
     with pytest.raises(RuleError, match="li_space.sides: only enclosure and extension rules have sides"):
         RuleTable(path)
