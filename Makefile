@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/hd333.toml,$(wildcard signoff/*.to
 KIT_CELLS := inv_1 inv_4 nand2_1 nor2_1 nand3_1 or2_1 a21oi_1 o21ai_0 a22oi_1 mux2_1 xnor2_1 dfrtp_1
 KIT_CHECKS := drc,abutment,lvs,lef
 
-.PHONY: all install drp272 drp333 hd272 hd333 lef placement test unit hvtp signoff clean
+.PHONY: all install drp272 drp333 hd272 hd333 survey lef placement test unit hvtp signoff clean
 
 all: drp272 drp333 hd333
 
@@ -39,6 +39,10 @@ hd333: hd272 drp272
 	$(PYTHON) -m knurlcell.cli retarget --source build/hd272 --out build/hd333 | tee build/hd333/retarget.txt
 	@grep -q '^retarget: [0-9]* of [0-9]* cells written' build/hd333/retarget.txt
 	$(PYTHON) -m knurlcell.cli retarget --source build/drp272 --out build/hd333 TAP
+
+# every kit hd cell through the retargeter, reported in reports/kit_survey.md
+survey: $(STAMP)
+	$(PYTHON) scripts/kit_survey.py
 
 # refresh the committed LEF from the build
 lef: drp272 drp333

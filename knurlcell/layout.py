@@ -192,10 +192,10 @@ class Reader:
         under = db.Region()
         for rect in cell.on(base):
             under.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-        touched = under.merged().interacting(square)
+        touched = list(under.merged().interacting(square).each())
         named = sorted({label.text for label in cell.labels
                         if label.pin and label.layer == f"{name.removesuffix('_pin')}_label"
-                        and touched.interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))).count()})
+                        and any(shape.inside(db.Point(label.x, label.y)) for shape in touched)})
         box = square.bbox()
         place = _box((box.left, box.bottom, box.right, box.top))
         if len(named) == 1:

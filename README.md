@@ -9,11 +9,11 @@ A DRP gate is a domino gate in dual-rail form (High-Performance Low-Power Microp
 You need the kit in `$PDK_ROOT/sky130A` and Magic, netgen, KLayout and ngspice on PATH. Then run:
 
 ```
-make          # installs the package, draws drp272 and retargets it into drp333: GDS, .mag, LEF and a PNG of each cell
+make          # installs the package, draws drp272 and retargets it into drp333, and builds the kit test library hd333
 make test     # unit tests, the hvtp check, signoff run on every configuration, then signoff/pending
 ```
 
-`make` writes everything under `build/drp272/` and `build/drp333/` (`gds/`, `mag/`, `lef/`, `png/`), and the drp333 SITE into `build/drp333/lef/site.lef`. After you change a cell, run `make lef` to copy the built LEF into `lef/drp272/` and `lef/drp333/`, which are the committed views that the sign-off compares with every rebuild. `make placement` regenerates `cells/DRP_AND2_1.toml` from `scripts/and2_placement.py`.
+`make` writes everything under `build/drp272/` and `build/drp333/` (`gds/`, `mag/`, `lef/`, `png/`), and the drp333 SITE into `build/drp333/lef/site.lef`. It also copies twelve sky130_fd_sc_hd cells from the kit into `build/hd272/` and retargets them into `build/hd333/`, which is described below. After you change a cell, run `make lef` to copy the built LEF into `lef/drp272/` and `lef/drp333/`, which are the committed views that the sign-off compares with every rebuild. `make placement` regenerates `cells/DRP_AND2_1.toml` from `scripts/and2_placement.py`.
 
 To draw one cell, give the folder of descriptions and the cell's name, and to retarget it, give the source library's folder:
 
@@ -22,7 +22,11 @@ python3 -m knurlcell.cli --rules rules/sky130.toml generate --cells cells --out 
 python3 -m knurlcell.cli --rules rules/sky130.toml retarget --source build/drp272 --out build/drp333 DRP_AND2_1
 ```
 
-The retargeter is described in `doc/retarget.md`.
+To retarget a library of your own, give its folder, which holds `gds/CELL.gds`, `lef/CELL.lef` and `spice/CELL.spice` for each cell. The retargeter reports every cell on a line of its own, writes every cell that passes its checks, leaves nothing of a cell that fails, ends with a summary table and exits with status 1 if any cell failed. The retargeter and what a source library must hold are described in `doc/retarget.md`.
+
+## Kit test library
+
+The retargeter is tried in every build on cells that nobody here drew. `make hd333` copies sky130_fd_sc_hd inv_1, inv_4, nand2_1, nor2_1, nand3_1, or2_1, a21oi_1, o21ai_0, a22oi_1, mux2_1, xnor2_1 and dfrtp_1 unchanged from `$PDK_ROOT` into `build/hd272/` (`scripts/kit_library.py`) and retargets them, with TAP, into `build/hd333/`. `make test` then runs `signoff run signoff/hd333.toml --only drc,abutment,lvs,lef`. This library is no knurlcell library, and none of its layout, LEF or netlist is committed. `make survey` runs every cell of sky130_fd_sc_hd through the retargeter and writes `reports/kit_survey.md`, which gives the step where each cell stops.
 
 ## Sign-off
 

@@ -1,16 +1,34 @@
 # Retargeter
 
-The retargeter writes a drawn drp272 cell into the 3.33 um rows of drp333. It reads the cell's GDS and LEF, never its placement description, so it works on any cell drawn on the rule table's layers, and it keeps every device's W and L, every net and every label. You run it with
+The retargeter writes a cell drawn in 2.72 um rows into the 3.33 um rows of drp333. It reads the cell's GDS and LEF, never its placement description, so it takes cells drawn by hand as well as those of knurlcell's generator, and it keeps every device's W and L, every net and every label. You run it with
 
 ```
 python3 -m knurlcell.cli retarget --source build/drp272 --out build/drp333 [CELL ...]
 ```
 
-which `make drp333` does for every cell in `build/drp272/gds`. For each cell it prints one line with the size, the number of rectangles, the nodes and edges of the two constraint graphs, the time taken and the wire length of each pair of twin nets, and a second line with the spacing rules that the solve packed to their value.
+which `make drp333` does for every cell in `build/drp272/gds`. For each cell it prints one line with the size, the number of rectangles, the nodes and edges of the two constraint graphs, the time taken and the wire length of each pair of twin nets, and a second line with the spacing rules that the solve packed to their value. A cell that fails gets a line on standard error with the time taken, followed by every problem found, one line each. The run then goes on with the next cell. It ends with a summary table of every cell (result, size, rectangles, graph, time and the first problem of a failed cell) and a line such as `retarget: 4 of 12 cells written, 8 failed`, and it exits with status 1 if any cell failed.
+
+## Source libraries
+
+A source library is a folder that holds three files for each cell, as the kit lays out its own cells.
+
+| File | Contents |
+|---|---|
+| `gds/CELL.gds` | the cell as its top cell, with any cells it places |
+| `lef/CELL.lef` | a MACRO of the cell's name, whose PIN blocks give each port's direction and use |
+| `spice/CELL.spice` | the subcircuit, which the sign-off compares with the layout (the retargeter itself does not read it) |
+
+The GDS may use every layer of the kit's layer map, which `rules/sky130_layer_map.toml` copies from the kit's `sky130A.lyp` (`python3 -m knurlcell.kitmap --out rules/sky130_layer_map.toml` writes it again, and `tests/test_kitmap.py` compares it with the kit). The outline may be drawn on 235/4, as Magic writes it, or on 236/0, as the kit's hd cells carry it, and its lower-left corner must be at the origin. Labels on a label purpose (67/5, 68/5, 64/5, 64/59) name nets, and a label on a pin square marks a port. Text on any other layer, such as the cell name that the kit puts on 83/44, names nothing and is carried along. A pin square with no label of its own belongs to the port whose pin label sits on the li1 or met1 that it touches, or else to the port whose LEF rectangle covers it.
+
+What stops a cell is a layer outside both the rule table and the kit's map, a vertex off the 5 nm grid, an edge that is not Manhattan, a pin square that no label and no LEF port claims, and a missing, doubled or misplaced outline. Every such problem of the cell is listed with its layer and place, not only the first.
+
+`make hd333` tries the retargeter on cells that nobody here drew. `scripts/kit_library.py` copies twelve sky130_fd_sc_hd cells (inv_1, inv_4, nand2_1, nor2_1, nand3_1, or2_1, a21oi_1, o21ai_0, a22oi_1, mux2_1, xnor2_1 and dfrtp_1) unchanged from `$PDK_ROOT` into `build/hd272/`, and the retargeter writes them, with TAP, into `build/hd333/`. `make test` signs them off with `signoff run signoff/hd333.toml --only drc,abutment,lvs,lef`. This test library is never part of a knurlcell library, and none of its layout, LEF or netlist is committed. Each cell that does not come out or fails a check stands on `signoff/pending` with its reason.
 
 ## How a cell is read
 
-`knurlcell/layout.py` reads the GDS with gdstk, flattens it and splits every polygon into rectangles, keeping drawn rectangles as they are. An off-grid vertex, a non-Manhattan edge, a layer that is not in the rule table, a label on a drawing layer and a pin shape without a label each stop the run with the cell, the layer and the place. `knurlcell/trace.py` then joins shapes through licon, mcon and via, splits the diffusion at every gate, names each net from its label, and lists the devices with their kind, threshold, W, L and terminals. Port directions come from the source LEF.
+`knurlcell/layout.py` reads the GDS with gdstk, flattens it and splits every polygon into rectangles, keeping drawn rectangles as they are. `knurlcell/trace.py` then joins shapes through licon, mcon and via, splits the diffusion at every gate, names each labelled net from its label, and lists the devices with their kind, threshold, W, L and terminals. An unlabelled net needs no name, because the check after the move knows every net by the shapes it holds. Port directions and the ports' rectangles come from the source LEF.
+
+Shapes on the kit's marker layers (poly.short on 66/15, for example) and on the text layer take no part in the rules. Each edge of such a shape keeps its offset from the same edge of the nearest shape that it touches, so the marker moves and stretches with what it marks. A marker that touches nothing keeps its offset from the nearer cell side, and free text keeps its place on the shape under it, or its share of the outline. The outline is written back on the layer that it came on.
 
 ## Constraint graphs
 
@@ -44,7 +62,9 @@ In y each pair of twin shapes is placed as one, so matching edges keep the offse
 
 ## Checks before anything is written
 
-The traced device list of the result must equal the source's in kind, threshold, W, L, gate and terminals, or the run stops with one line per difference. GDS, .mag, LEF and PNG are written only after every check has passed, each through a temporary file, and a failure while writing removes the views already written, so a failed run leaves nothing behind.
+The retargeter moves every drawn shape and adds none, so shape number k of the result is shape number k of the source. The result is traced again, and each of its nets is compared with the source's as the set of source shapes that it holds. A net of diffusion alone, between two gates, is known by the drawn diffusion that it lies in and the gates beside it. A source net that falls into two or more nets is reported as opened, and two source nets in one are reported as joined, each with its place. Devices are then paired by the poly and diffusion shapes that form them and compared in kind, threshold, W, L and their terminals mapped to the source's nets, so a gate that comes out one grid step longer stops the run with its device and place.
+
+GDS, .mag, LEF and PNG are written only after every check has passed, each through a temporary file, and a failure while writing removes the views already written. The views of a cell that failed are also removed from the output folder when an earlier run left them there, so a failed cell leaves nothing behind. The kit's markers and text are written to the GDS only, because the .mag has no paint for them.
 
 ## Results
 
