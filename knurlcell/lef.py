@@ -119,8 +119,9 @@ def antenna_lines(cell: Cell, port) -> list[str]:
         return []
     gate, drain = antenna_areas(cell, port.name)
     where = f"cell {cell.name}, pin {port.name}"
-    if port.direction == "input" and not gate:
-        raise LefError(f"{where}: input drives no gate, so it has no ANTENNAGATEAREA")
+    # An antenna diode's input reaches diffusion alone, which is what it must report.
+    if port.direction == "input" and not gate and not drain:
+        raise LefError(f"{where}: input drives no gate and reaches no diffusion, so it has no antenna area")
     if port.direction == "output" and not drain:
         raise LefError(f"{where}: output reaches no diffusion, so it has no ANTENNADIFFAREA")
     lines = []

@@ -242,10 +242,22 @@ def fails(cell, *words):
     say(f"rejected: {message}")
 
 
-def test_input_with_no_gate_fails(rules):
+def test_input_on_diffusion_alone_has_diffusion_area(rules):
+    # an antenna diode's input, as the kit's diode_2 has, reaches diffusion and no gate
     cell = generate(INVERTER, rules)
     cell.ports = [replace(port, direction="input") if port.name == "Y" else port for port in cell.ports]
-    fails(cell, "TEST_INV", "pin Y", "no gate")
+    values = macro(lef_text(cell))["Y"]["values"]
+    assert "ANTENNADIFFAREA" in values and "ANTENNAGATEAREA" not in values, values
+    say(f"input Y on diffusion alone: {values}")
+
+
+def test_input_with_no_gate_and_no_diffusion_fails(rules):
+    cell = generate(INVERTER, rules)
+    cell.add("li1", 1100, 1000, 1270, 1170, "B")
+    cell.add("li1_pin", 1100, 1000, 1270, 1170, "B")
+    cell.label("li1_label", 1185, 1085, "B", pin=True)
+    cell.ports.append(Port("B", "input"))
+    fails(cell, "TEST_INV", "pin B", "no gate and reaches no diffusion")
 
 
 def test_output_with_no_diffusion_fails(rules):
@@ -309,6 +321,23 @@ def test_pin_shape_one_step_apart_stays_unlabelled(rules):
     step = rules.grid
     cell.add("li1_pin", shape.x0, shape.y1 + step, shape.x1, shape.y1 + step + 170)
     fails(cell, "TEST_INV", "li1_pin", "no pin label")
+
+
+def test_unlabelled_pin_shape_joins_the_port_it_was_given(rules):
+    # the reader gives a kit pin square with no label of its own its port in Rect.net
+    cell = generate(INVERTER, rules)
+    extra = cell.add("li1_pin", 1100, 1000, 1270, 1170, "A")
+    blocks = macro(lef_text(cell))
+    assert corners(extra) in blocks["A"]["shapes"]["li1"], f"PIN A holds {blocks['A']['shapes']}"
+    assert all(corners(extra) not in block["shapes"].get("li1", []) for name, block in blocks.items()
+               if name != "A"), "the square went to another pin too"
+    say("unlabelled pin square of A is written under PIN A")
+
+
+def test_unlabelled_pin_shape_of_no_port_fails(rules):
+    cell = generate(INVERTER, rules)
+    cell.add("li1_pin", 1100, 1000, 1270, 1170, "NOKIT")
+    fails(cell, "TEST_INV", "li1_pin", "(1.1, 1)", "no pin label")
 
 
 def test_pin_label_of_no_port_fails(rules):
