@@ -33,12 +33,13 @@ class Device:
     y: int
     poly: int
     diff: int
+    diffs: frozenset = frozenset()
 
     def key(self) -> tuple:
         return (self.kind, self.vt, self.w, self.l, self.gate, self.source, self.drain, self.model)
 
-    def text(self) -> str:
-        return (f"{self.model} gate {self.gate}, {self.source}/{self.drain}, "
+    def text(self, show=str) -> str:
+        return (f"{self.model} gate {show(self.gate)}, {show(self.source)}/{show(self.drain)}, "
                 f"W {_um(self.w)} L {_um(self.l)} um at {_point(self.x, self.y)}")
 
 
@@ -298,7 +299,8 @@ class Tracer:
             gate_net = self.by_shape[poly_index]
             source, drain = sorted(ends)
             found.append(Device(kind, vt, w, l, gate_net, source, drain, model,
-                                (x0 + x1) // 2, (y0 + y1) // 2, poly_index, diff_index))
+                                (x0 + x1) // 2, (y0 + y1) // 2, poly_index, diff_index,
+                                frozenset(self.overlapping(diffs, place))))
         return sorted(found, key=lambda device: (device.y, device.x))
 
     def covers(self, shapes: db.Region, gate: db.Region, layer: str, where: str) -> bool:
@@ -308,6 +310,11 @@ class Tracer:
         if not (gate - shapes).is_empty():
             self.fail(f"{where}: only partly under {layer}")
         return True
+
+    @staticmethod
+    def overlapping(shapes: list[tuple[int, Rect]], place: tuple[int, int, int, int]) -> list[int]:
+        x0, y0, x1, y1 = place
+        return [index for index, rect in shapes if rect.x0 < x1 and x0 < rect.x1 and rect.y0 < y1 and y0 < rect.y1]
 
     def widest(self, shapes: list[tuple[int, Rect]], place: tuple[int, int, int, int]) -> int:
         x0, y0, x1, y1 = place
@@ -371,7 +378,7 @@ def pick(devices: list[Device], counts: Counter) -> list[Device]:
     return chosen
 
 
-def changes(old: Device, new: Device) -> str:
+def changes(old: Device, new: Device, show=str) -> str:
     words = []
     for name, label in (("vt", "vt"), ("w", "W"), ("l", "L"), ("gate", "gate"), ("source", "source"),
                         ("drain", "drain"), ("model", "model")):
@@ -379,6 +386,8 @@ def changes(old: Device, new: Device) -> str:
         if before != after:
             if name in ("w", "l"):
                 before, after = f"{_um(before)} um", f"{_um(after)} um"
+            elif name in ("gate", "source", "drain"):
+                before, after = show(before), show(after)
             words.append(f"{label} {before} in the source, {after} in the target")
     return ", ".join(words)
 
@@ -421,25 +430,33 @@ def compare_result(source: Traced, target: Traced) -> list[str]:
         if key[0] == "diffusion" and name not in mapped.values():
             lines.append(f"opened or joined: {describe(source, name)} is no net of its own in the target")
 
-    # devices, paired by the drawn poly and diffusion that form them
-    def ranked(devices):
-        groups: dict[tuple[int, int], list[Device]] = {}
+    # Pair devices by the drawn diffusion under the gate and the gate's net, in order
+    # along the diffusion. The poly shape is no key, because a gate that grows can come
+    # to lie mostly on another rectangle of its polygon.
+    def ranked(devices, names):
+        groups: dict[tuple, list[Device]] = {}
         for device in devices:
-            groups.setdefault((device.poly, device.diff), []).append(device)
+            groups.setdefault((tuple(sorted(device.diffs)), names(device.gate)), []).append(device)
         return {key: sorted(group, key=lambda d: (d.x, d.y)) for key, group in groups.items()}
 
-    old, new = ranked(source.devices), ranked(target.devices)
+    old = ranked(source.devices, lambda net: net)
+    new = ranked(target.devices, lambda net: mapped.get(net, "?"))
     for key in sorted(set(old) | set(new)):
         before, after = old.get(key, []), new.get(key, [])
         for first, second in zip(before, after):
             ends = sorted(mapped.get(net, "?") for net in (second.source, second.drain))
             moved = replace(second, gate=mapped.get(second.gate, "?"), source=ends[0], drain=ends[1])
             if moved.key() != first.key():
-                lines.append(f"changed {first.text()}: {changes(first, moved)}, at "
+                lines.append(f"changed {first.text(shown)}: {changes(first, moved, shown)}, at "
                              f"{_point(second.x, second.y)} um in the target")
-        lines += [f"missing from the target: {device.text()}" for device in before[len(after):]]
-        lines += [f"extra in the target: {device.text()}" for device in after[len(before):]]
+        lines += [f"missing from the target: {device.text(shown)}" for device in before[len(after):]]
+        lines += [f"extra in the target: {device.text(shown)}" for device in after[len(before):]]
     return lines
+
+
+def shown(name: str) -> str:
+    """A net as a message names it: by its label, or as unlabelled."""
+    return "unlabelled" if name.startswith("net_") else name
 
 
 def describe(traced: Traced, name: str) -> str:
