@@ -91,3 +91,19 @@ The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows b
    * - RV9
      - The output pull-up is the minimum device
      - Shown by the sweep in ``benches/DRP_AND2_1_sizing.md``: the output inverter's pfet is 0.84 um (two fingers), which gains about 70 ps at tt and 150 ps at ss over 0.42 um on the schematic. The extracted worst CLK-to-output rise is 350.5 ps at tt and 728.6 ps at ss, against 379 ps and 766 ps at review.
+
+Review of the retargeter
+------------------------
+
+The review of the retargeter found four more cases, RV10 to RV13. RV11 comes with DRP_XOR2_1, and RV12 and RV13 with the keeper-margin bench. The row below says where RV10 stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - ID
+     - Finding
+     - Where the fix is shown
+   * - RV10
+     - The retargeter takes only layouts that its own generator drew
+     - Partly shown. The reading half is shown. The reader takes the outline on 235/4 or 236/0, carries the text on 83/44 and every other layer of the kit's layer map (``rules/sky130_layer_map.toml``, compared with the kit's ``sky130A.lyp`` by ``tests/test_kitmap.py``), gives an unlabelled pin square the port of the label on the shape it touches or of the LEF port that covers it, and lists every problem of a cell (``tests/test_layout.py``). Nets are compared as sets of source shapes, so a moved unlabelled net is no change, while a gate one grid step longer, an opened net and a joined net each stop the cell with its place. Three deliberate test bugs in ``tests/faults/`` plant these on a copy of the retargeter (``tests/test_retarget.py``, ``tests/test_trace.py``). A run over a folder gives each cell a line, writes every cell that passed, removes every view of one that failed and ends with a summary. In ``make hd333`` none of the twelve kit cells of the test library stops on a layer, a label or a net name. Four come out (inv_1, inv_4, o21ai_0 and xnor2_1), and of these inv_1, inv_4 and xnor2_1 pass drc, abutment, lvs and lef in ``signoff run signoff/hd333.toml``. The other eight stop in the constraint graphs or on a pin track, and o21ai_0 fails li.5. Each stands in ``signoff/pending`` with its reason. The graph half is not built yet: width, enclosure and extension still bind single rectangles of a polygon, a pair apart on both axes is still given the full rule on one axis, and a gate's L is checked after the solve rather than held by the graph. Across all 437 cells of sky130_fd_sc_hd, the net check stops 25 cells whose gates came out at L 0.155 to 0.3 um (``reports/kit_survey.md``).

@@ -29,6 +29,8 @@ def read_lyp(path: Path) -> dict[tuple[int, int], str]:
         root = ElementTree.parse(path).getroot()
     except FileNotFoundError:
         raise MapError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MapError(f"{path}: cannot read ({error.strerror})") from None
     except ElementTree.ParseError as error:
         raise MapError(f"{path}: not a layer properties file ({error})") from None
     found: dict[tuple[int, int], str] = {}

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -125,8 +126,16 @@ class Reader:
         cell = Cell(self.cell_name, self.rules, template)
 
         # read shapes, cutting polygons into rectangles
+        # Take the outline from the top cell alone, because a placed cell carries one too.
+        outlines = {self.rules.layer(layer).gds for layer in OUTLINES}
+        own = Counter(outline_key(polygon) for polygon in top.get_polygons(apply_repetitions=True, depth=0)
+                      if (polygon.layer, polygon.datatype) in outlines)
         pins: list[tuple[str, list[int]]] = []
         for polygon in top.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
+            if (polygon.layer, polygon.datatype) in outlines:
+                if not own[outline_key(polygon)]:
+                    continue
+                own[outline_key(polygon)] -= 1
             found = self.rects(polygon)
             if found is None:
                 continue
@@ -246,6 +255,10 @@ class Reader:
             self.problem(f"layer {names}: lower-left corner at {_point(bound[0], bound[1])}, expected the origin")
             return
         cell.width, cell.height = bound[2], bound[3]
+
+
+def outline_key(polygon) -> tuple:
+    return (polygon.layer, polygon.datatype, tuple(map(tuple, polygon.points.round(3).tolist())))
 
 
 def stack(slabs: list[tuple[int, int, int, int]]) -> list[tuple[int, int, int, int]]:

@@ -86,7 +86,7 @@ def read_macro(path, cell_name: str) -> tuple[list[Port], dict[str, list[tuple[s
             elif block == "PORT" and head == "RECT":
                 if layer is None:
                     raise LefReadError(f"{where}, PIN {pin['name']}: RECT before any LAYER")
-                shapes.setdefault(pin["name"], []).append((layer,) + rect_nm(words, where))
+                shapes.setdefault(pin["name"], []).append((layer,) + rect_nm(words, f"{where}, PIN {pin['name']}"))
             continue
         if head in ("PORT", "OBS"):
             if head == "PORT" and pin is None:

@@ -71,7 +71,10 @@ def write_library(cells: list[str], out: Path, pdk_root: Path) -> list[Path]:
     names = [f"{KIT}__{cell}" for cell in cells]
 
     # read the kit once
-    library = gdstk.read_gds(str(files["gds"]))
+    try:
+        library = gdstk.read_gds(str(files["gds"]))
+    except OSError as error:
+        raise KitError(f"{files['gds']}: unreadable GDS ({error})") from None
     by_name = {cell.name: cell for cell in library.cells}
     lef_text = files["lef"].read_text()
     spice_text = files["spice"].read_text()

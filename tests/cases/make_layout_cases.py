@@ -45,8 +45,8 @@ class Case:
         number, texttype = self.rules.layer(layer).gds
         (cell or self.top).add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
 
-    def frame(self, width=WIDTH, height=HEIGHT, x=0.0):
-        self.box("prboundary", x, 0, x + width, height)
+    def frame(self, width=WIDTH, height=HEIGHT, x=0.0, outline="prboundary"):
+        self.box(outline, x, 0, x + width, height)
         self.box("areaid_sc", x, 0, x + width, height)
 
     def fet(self, kind="nfet", w=0.42, hvt=False, nets=("VGND", "A", "Y"), cell=None):
@@ -73,6 +73,13 @@ class Case:
         path = folder / f"{self.name}.gds"
         self.library.write_gds(path, timestamp=STAMP)
         return path
+
+
+def labelled_pin(drawn: Case, net: str, x0, x1):
+    """An li1 strip from 0.2 to 1.0 um with a labelled pin square on its lower part."""
+    drawn.box("li1", x0, 0.2, x1, 1.0)
+    drawn.box("li1_pin", x0, 0.2, x1, 0.5)
+    drawn.text("li1_label", net, round(x0 + 0.085, 3), 0.35)
 
 
 def build(rules: RuleTable) -> tuple[list[Case], dict[str, bytes]]:
@@ -119,10 +126,6 @@ def build(rules: RuleTable) -> tuple[list[Case], dict[str, bytes]]:
     label_unknown = case("layout_label_unknown")
     label_unknown.frame()
     label_unknown.top.add(gdstk.Label("A", (0.3, 0.4), layer=99, texttype=99))
-    label_drawing = case("layout_label_drawing")
-    label_drawing.frame()
-    label_drawing.box("li1", 0.2, 0.2, 0.37, 1.0)
-    label_drawing.text("li1", "A", 0.285, 0.5)
     label_offgrid = case("layout_label_offgrid")
     label_offgrid.frame()
     label_offgrid.box("li1", 0.2, 0.2, 0.37, 1.0)
@@ -139,6 +142,77 @@ def build(rules: RuleTable) -> tuple[list[Case], dict[str, bytes]]:
     two = case("layout_two_boundaries")
     two.frame()
     two.box("prboundary", 0, 0, 0.46, HEIGHT)
+
+    # break three rules in one cell
+    many = case("layout_many_problems")
+    many.frame()
+    many.top.add(gdstk.rectangle((0.3, 0.4), (0.6, 0.8), layer=99, datatype=99))
+    many.box("li1", 0.102, 1.2, 0.5, 1.6)
+    many.box("li1", 0.8, 1.5, 0.97, 2.0)
+    many.box("li1_pin", 0.8, 1.5, 0.97, 2.0)
+
+    # draw the outline on either layer, or on both
+    for name, outline in (("layout_outline_magic", "prboundary"), ("layout_outline_kit", "boundary")):
+        single = case(name)
+        single.frame(outline=outline)
+        single.box("li1", 0.2, 0.2, 0.37, 1.0)
+    nested = case("layout_outline_nested")
+    nested.frame(width=2.76, outline="boundary")
+    part = nested.library.new_cell("LAYOUT_OUTLINE_PART")
+    nested.box("boundary", 0, 0, WIDTH, HEIGHT, cell=part)
+    nested.top.add(gdstk.Reference(part, origin=(WIDTH, 0)))
+    both = case("layout_outline_both")
+    both.frame()
+    both.box("boundary", 0, 0, WIDTH, HEIGHT)
+    wider_kit = case("layout_outline_wider_kit")
+    wider_kit.frame()
+    wider_kit.box("boundary", 0, 0, 1.84, HEIGHT)
+    wider_magic = case("layout_outline_wider_magic")
+    wider_magic.frame(width=1.84)
+    wider_magic.box("boundary", 0, 0, WIDTH, HEIGHT)
+
+    # carry text and markers that name no net
+    label_drawing = case("layout_label_drawing")
+    label_drawing.frame()
+    label_drawing.box("li1", 0.2, 0.2, 0.37, 1.0)
+    label_drawing.text("li1", "A", 0.285, 0.5)
+    carried = case("layout_carried")
+    carried.frame()
+    carried.text("text", "LAYOUT_CARRIED", 0, 0)
+    carried.box("poly", 0.6, 1.2, 0.75, 1.6)
+    carried.box("poly.short 66/15", 0.6, 1.3, 0.75, 1.5)
+
+    # Give pin squares without a label their port. In each pair the li1 strips that join
+    # the pins meet edge to edge in the first case and stand one grid step apart in the second.
+    for suffix, gap in (("", 0.0), ("_gap", 0.005)):
+        by_label = case(f"layout_pin_by_label{suffix}")
+        by_label.frame()
+        labelled_pin(by_label, "A", 0.2, 0.37)
+        by_label.box("li1", 0.37 + gap, 0.8, 0.9, 0.97)
+        by_label.box("li1_pin", 0.7, 0.8, 0.9, 0.97)
+        two_labels = case(f"layout_pin_two_labels{suffix}")
+        two_labels.frame()
+        labelled_pin(two_labels, "A", 0.2, 0.37)
+        two_labels.box("li1", 0.37, 0.8, 0.9, 0.97)
+        two_labels.box("li1_pin", 0.7, 0.8, 0.9, 0.97)
+        labelled_pin(two_labels, "B", 0.9 + gap, 1.07)
+    bent = case("layout_pin_bent")
+    bent.frame()
+    labelled_pin(bent, "A", 0.2, 0.37)
+    bent.box("li1", 0.37, 0.8, 0.9, 0.97)
+    bent.box("li1", 0.73, 0.97, 0.9, 1.4)
+    bent.shape("li1_pin", [(0.6, 0.8), (0.9, 0.8), (0.9, 1.4), (0.73, 1.4), (0.73, 0.97), (0.6, 0.97)])
+    by_lef = case("layout_pin_lef")
+    by_lef.frame()
+    by_lef.box("li1", 0.5, 1.2, 0.67, 2.0)
+    by_lef.box("li1_pin", 0.5, 1.5, 0.67, 1.8)
+    wells = case("layout_pin_wells")
+    wells.frame()
+    wells.box("nwell", -0.19, 1.305, 1.57, 2.91)
+    wells.box("nwell_pin", 0.145, 2.635, 0.315, 2.805)
+    wells.box("met1", 0.0, 2.48, 1.38, 2.96)
+    wells.box("met1_pin", 0.0, 2.48, 1.38, 2.96)
+    wells.box("pwell_pin", 0.145, -0.085, 0.315, 0.085)
 
     # transistors for the tracer
     fet = case("trace_nfet")
