@@ -109,7 +109,7 @@ def command_retarget(args) -> int:
                   f"{'s' if len(problems) > 1 else ''}:", file=sys.stderr, flush=True)
             for problem in problems:
                 print(f"  {problem}", file=sys.stderr, flush=True)
-            rows.append((name, "failed", "", "", "", seconds, problems[0].removeprefix(f"cell {name}").lstrip(":, ")))
+            rows.append((name, "failed", "", "", "", seconds, problems[0].split(f"cell {name}", 1)[-1].lstrip(":, ")))
             continue
 
         result = done["result"]

@@ -398,6 +398,9 @@ def compare_result(source: Traced, target: Traced) -> list[str]:
     Both cells hold the same drawn shapes in the same order, so each target net is known
     by the source shapes that it holds, whatever it is called.
     """
+    if len(source.nets) != len(target.nets):
+        return [f"the target has {len(target.nets)} drawn shapes and the source {len(source.nets)}, "
+                f"so their nets cannot be compared"]
     lines = []
     by_key = {key: name for name, key in source.keys.items()}
     mapped: dict[str, str] = {}
@@ -444,7 +447,10 @@ def compare_result(source: Traced, target: Traced) -> list[str]:
     for key in sorted(set(old) | set(new)):
         before, after = old.get(key, []), new.get(key, [])
         for first, second in zip(before, after):
-            ends = sorted(mapped.get(net, "?") for net in (second.source, second.drain))
+            # keep a terminal that is still on its source net in its place
+            ends = [mapped.get(net, "?") for net in (second.source, second.drain)]
+            if ends[0] == first.drain or ends[1] == first.source:
+                ends.reverse()
             moved = replace(second, gate=mapped.get(second.gate, "?"), source=ends[0], drain=ends[1])
             if moved.key() != first.key():
                 lines.append(f"changed {first.text(shown)}: {changes(first, moved, shown)}, at "

@@ -1,22 +1,28 @@
 # Retargeter tests
 
 import importlib.util
+import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 from conftest import rule_table_copy
 
 from knurlcell.cli import main
 from knurlcell.geometry import Cell, Rect
 from knurlcell.layout import read_gds
-from knurlcell.lefread import read_ports
+from knurlcell.lefread import read_macro, read_ports
 from knurlcell.retarget import RetargetError, retarget, wire_length
 from knurlcell.rules import RuleTable
-from knurlcell.trace import compare_devices, trace
+from knurlcell.trace import compare_devices, compare_result, trace
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 MAKER = CASES / "make_retarget_cases.py"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SOLID = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "li1_pin", "met1_pin")
@@ -366,3 +372,292 @@ def test_real_twins_are_balanced(real, rules):
     assert lengths["Y_T"] == lengths["Y_F"] > 0
     assert lengths["NT"] == lengths["NF"] > 0
     say(f"DRP_AND2_1: wire in nm {lengths}")
+
+
+# cells drawn as the kit draws them, through the command line
+
+@pytest.fixture(scope="module")
+def written(source, tmp_path_factory) -> Path:
+    folder = tmp_path_factory.mktemp("written")
+    names = ["RT_MARKED", "RT_PIN_SQUARES", "RT_SERIES", "RT_STRETCH"]
+    assert main(["retarget", *names, "--source", str(source), "--out", str(folder), "--no-png"]) == 0
+    return folder
+
+
+def raw_shapes(path: Path) -> tuple[dict[tuple[int, int], list[tuple]], list[tuple]]:
+    """Boxes by GDS layer in nm, and labels as (layer, text, x, y), straight from the file."""
+    top = gdstk.read_gds(str(path), unit=1e-9).cells[0]
+    boxes: dict[tuple[int, int], list[tuple]] = {}
+    for polygon in top.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.setdefault((polygon.layer, polygon.datatype), []).append(tuple(round(v) for v in (x0, y0, x1, y1)))
+    labels = [((text.layer, text.texttype), text.text, round(text.origin[0]), round(text.origin[1]))
+              for text in top.labels]
+    return boxes, labels
+
+
+def lef_size(path: Path) -> tuple[int, int]:
+    found = re.search(r"^  SIZE (\S+) BY (\S+) ;$", path.read_text(), flags=re.M)
+    return round(float(found[1]) * 1000), round(float(found[2]) * 1000)
+
+
+def lef_obstructions(path: Path) -> list[tuple]:
+    """RECTs of the OBS block as (layer, x0, y0, x1, y1) in nm."""
+    text = path.read_text()
+    block = text[text.index("\n  OBS\n"):text.index("\n  END\n", text.index("\n  OBS\n"))]
+    found, layer = [], None
+    for words in (line.split() for line in block.splitlines()):
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            found.append((layer,) + tuple(round(float(value) * 1000) for value in words[1:5]))
+    return found
+
+
+def overlap(first, second) -> bool:
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
+
+
+def test_kit_outline_text_and_marker_are_carried(source, written, rules):
+    boxes, labels = raw_shapes(written / "gds" / "RT_MARKED.gds")
+    before, _ = raw_shapes(source / "gds" / "RT_MARKED.gds")
+    template = rules.template("drp333")
+    width, height = lef_size(written / "lef" / "RT_MARKED.lef")
+    assert height == template["height"] == 3330
+    assert width % template["site_width"] == 0 and width >= 3 * template["site_width"]
+
+    # the outline comes back on 236/0 at the new size, and no other outline is added
+    assert rules.layer("boundary").gds == (236, 0)
+    assert before[(236, 0)] == [(0, 0, 3 * drawn.SITE, drawn.HEIGHT)]
+    assert boxes[(236, 0)] == [(0, 0, width, height)], boxes[(236, 0)]
+    assert rules.layer("prboundary").gds not in boxes
+
+    # the name text stays at the origin
+    assert [label[1:] for label in labels if label[0] == (83, 44)] == [("RT_NAME", 0, 0)], labels
+
+    # the marker keeps its overhang on each side of the poly that moved under it
+    poly = boxes[rules.layer("poly").gds]
+    marker = boxes[(66, 15)]
+    assert len(poly) == 1 and len(marker) == 1, (poly, marker)
+    (px0, py0, px1, py1), (mx0, my0, mx1, my1) = poly[0], marker[0]
+    (dx0, dy0, dx1, dy1), (ex0, ey0, ex1, ey1) = drawn.MARKED_POLY, drawn.MARKER
+    assert poly[0] != drawn.MARKED_POLY
+    assert (px0 - mx0, py0 - my0, mx1 - px1, my1 - py1) == (dx0 - ex0, dy0 - ey0, ex1 - dx1, ey1 - dy1)
+    say(f"RT_MARKED: outline {boxes[(236, 0)][0]}, poly {drawn.MARKED_POLY} to {poly[0]}, "
+        f"marker {drawn.MARKER} to {marker[0]}")
+
+
+def test_unlabelled_pin_square_joins_its_port(written, rules):
+    name = "RT_PIN_SQUARES"
+    cell = read_gds(written / "gds" / f"{name}.gds", name, rules, "drp333")
+    label = next(label for label in cell.labels if label.text == "A")
+    squares = [rect for rect in cell.on("li1_pin") if rect.contains(label.x, label.y) or rect.net == "A"]
+    assert len(squares) == 2 and not squares[0].touches(squares[1]), squares
+    expected = sorted(("li1",) + corners(rect) for rect in squares)
+
+    # PIN A holds both squares, and no other pin and no obstruction covers them
+    _, shapes = read_macro(written / "lef" / f"{name}.lef", name)
+    assert sorted(shapes["A"]) == expected, shapes["A"]
+    for port, rects in shapes.items():
+        if port != "A":
+            assert not [rect for rect in rects for square in expected if overlap(rect[1:], square[1:])], port
+    obstructions = lef_obstructions(written / "lef" / f"{name}.lef")
+    assert obstructions and not [rect for rect in obstructions for square in expected
+                                 if rect[0] == "li1" and overlap(rect[1:], square[1:])], obstructions
+    say(f"{name}: PIN A holds {[square[1:] for square in expected]}")
+
+
+def test_unlabelled_node_moves_and_matches(source, written, rules):
+    name = "RT_SERIES"
+    old = read_gds(source / "gds" / f"{name}.gds", name, rules, "drp272")
+    new = read_gds(written / "gds" / f"{name}.gds", name, rules, "drp333")
+    assert [rect.layer for rect in old.rects] == [rect.layer for rect in new.rects]
+    before, after = trace(old), trace(new)
+
+    # the strap of the node moved, so its internal name changed
+    strap = find(old, "li1", drawn.SERIES_STRAP)
+    assert corners(new.rects[strap]) != drawn.SERIES_STRAP
+    assert before.nets[strap].startswith("net_") and after.nets[strap].startswith("net_")
+    assert before.nets[strap] != after.nets[strap]
+    assert compare_result(before, after) == [] and compare_result(after, before) == []
+    say(f"{name}: node {before.nets[strap]} at {drawn.SERIES_STRAP} is {after.nets[strap]} at "
+        f"{corners(new.rects[strap])}, no difference")
+
+
+# planted faults in a copy of the retargeter
+
+# fault: case cell and the words that its run must print
+PLANTED = {
+    "retarget_gate_length": ("RT_SERIES", ["changed ", "L 0.15 um in the source, 0.155 um in the target"]),
+    "retarget_open": ("RT_STRETCH", ["opened: net Y is 2 nets in the target, at "]),
+    "retarget_short": ("RT_SERIES", ["joined: net VGND and the unlabelled net of li1 (1.065, 0.255) to "
+                                     "(1.235, 0.585) um are one net in the target, at "]),
+}
+
+
+def gate_place(source: Path, rules: RuleTable) -> str:
+    """Where the widened gate of RT_SERIES lies in the target, as the line names it."""
+    cell, result = move(source, "RT_SERIES", rules)
+    diff = result.cell.rects[find(cell, "diff", drawn.SERIES_DIFF)]
+    poly = result.cell.rects[find(cell, "poly", drawn.SERIES_GATES[0])]
+    x, y = (poly.x0 + poly.x1 + rules.grid) // 2, (max(poly.y0, diff.y0) + min(poly.y1, diff.y1)) // 2
+    return f"at ({x / 1000:g}, {y / 1000:g}) um in the target"
+
+
+@pytest.mark.parametrize("fault", PLANTED)
+def test_fault_patch_applies_to_the_product(fault):
+    path = FAULTS / f"{fault}.patch"
+    assert path.read_text().startswith("Deliberate test bug: ")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines()[0] == "checking file knurlcell/retarget.py", done.stdout
+    assert "fuzz" not in done.stdout and "FAILED" not in done.stdout, done.stdout
+    say(f"{fault}: applies to knurlcell/retarget.py")
+
+
+@pytest.mark.parametrize("fault", PLANTED)
+def test_planted_fault_is_caught(source, written, rules, tmp_path, fault):
+    name, words = PLANTED[fault]
+    if fault == "retarget_gate_length":
+        words = words + [gate_place(source, rules)]
+
+    # patch a copy of the package
+    copy = tmp_path / "copy"
+    for part in ("knurlcell", "rules"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{fault}.patch")], cwd=copy, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # put the views of the good run in the output, which the failed run must remove
+    out = tmp_path / "out"
+    for good in written.rglob(f"{name}.*"):
+        target = out / good.relative_to(written)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(good, target)
+    assert len([path for path in out.rglob("*") if path.is_file()]) == 3
+
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    done = subprocess.run([sys.executable, "-m", "knurlcell.cli", "retarget", name, "--source", str(source),
+                           "--out", str(out), "--no-png"], cwd=copy, env=environment, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert re.search(rf"^{name}: failed after [\d.]+ s, \d+ problems?:$", done.stderr, flags=re.M), done.stderr
+    for word in words:
+        assert word in done.stderr, f"'{word}' missing from {done.stderr}"
+    assert done.stdout.splitlines()[-1] == "retarget: 0 of 1 cells written, 1 failed", done.stdout
+    left = [path for path in out.rglob("*") if path.is_file()]
+    assert left == [], left
+    say(f"{fault} on {name}: {done.stderr.splitlines()[1].strip()[:200]}")
+
+
+# runs over a folder
+
+def library(source: Path, folder: Path, names: list[str]) -> Path:
+    for name in names:
+        for kind in ("gds", "lef"):
+            (folder / kind).mkdir(parents=True, exist_ok=True)
+            shutil.copy(source / kind / f"{name}.{kind}", folder / kind)
+    return folder
+
+
+def result_lines(text: str) -> list[str]:
+    return [line.split(":")[0] for line in text.splitlines()
+            if re.match(r"^\w+: [\d.]+ x [\d.]+ um, \d+ rectangles, \d+ nodes, \d+ edges, [\d.]+ s", line)]
+
+
+def summary(text: str) -> dict[str, str]:
+    """Rows of the summary table by cell."""
+    lines = text.splitlines()
+    start = lines.index("retarget summary")
+    assert lines[start + 1].split()[:2] == ["cell", "result"], lines[start + 1]
+    return {line.split()[0]: line for line in lines[start + 2:-1]}
+
+
+def test_folder_run_writes_the_good_cells(source, tmp_path, capsys):
+    folder = library(source, tmp_path / "library", ["RT_SERIES", "RT_MARKED", "RT_OFFGRID"])
+    out = tmp_path / "out"
+
+    # leave a stale view of the bad cell from an earlier run
+    for kind in ("gds", "lef", "mag"):
+        (out / kind).mkdir(parents=True)
+        (out / kind / f"RT_OFFGRID.{kind}").write_text("earlier run\n")
+
+    code = main(["retarget", "--source", str(folder), "--out", str(out), "--no-png"])
+    captured = capsys.readouterr()
+    assert code == 1, captured.out + captured.err
+    files = sorted(path.relative_to(out).as_posix() for path in out.rglob("*") if path.is_file())
+    assert files == [f"{kind}/{name}.{kind}" for kind in ("gds", "lef", "mag") for name in ("RT_MARKED", "RT_SERIES")]
+
+    # one result line per good cell, a summary row for every cell and the count last
+    assert result_lines(captured.out) == ["RT_MARKED", "RT_SERIES"], captured.out
+    assert not [line for line in captured.out.splitlines() if line.startswith("RT_OFFGRID:")], captured.out
+    rows = summary(captured.out)
+    assert {cell: row.split()[1] for cell, row in rows.items()} == {
+        "RT_MARKED": "written", "RT_OFFGRID": "failed", "RT_SERIES": "written"}, rows
+    assert captured.out.splitlines()[-1] == "retarget: 2 of 3 cells written, 1 failed"
+
+    # the failed row gives the problem as stderr does, without the file and cell
+    error = captured.err.splitlines()
+    assert re.fullmatch(r"RT_OFFGRID: failed after [\d.]+ s, 1 problem:", error[0]), error
+    assert len(error) == 2 and "vertex (0.402, 0.4) um is off the 5 nm grid" in error[1], error
+    reason = error[1].split("cell RT_OFFGRID", 1)[1].lstrip(":, ")
+    assert rows["RT_OFFGRID"].endswith(reason) and str(folder) not in rows["RT_OFFGRID"], rows["RT_OFFGRID"]
+    say(f"3 cells: exit {code}, {captured.out.splitlines()[-1]}")
+
+
+def test_folder_of_good_cells_exits_zero(source, tmp_path, capsys):
+    folder = library(source, tmp_path / "library", ["RT_SERIES", "RT_MARKED"])
+    code = main(["retarget", "--source", str(folder), "--out", str(tmp_path / "out"), "--no-png"])
+    captured = capsys.readouterr()
+    assert code == 0 and captured.err == "", captured.err
+    assert result_lines(captured.out) == ["RT_MARKED", "RT_SERIES"]
+    assert captured.out.splitlines()[-1] == "retarget: 2 of 2 cells written, 0 failed"
+    say(f"2 good cells: exit {code}")
+
+
+@pytest.mark.parametrize("name, problems", [
+    ("RT_OFFGRID", ["vertex (0.402, 0.4) um is off the 5 nm grid"]),
+    ("RT_THREE_FAULTS", ["layer li1 (67/20): vertex (0.402, 0.4) um is off the 5 nm grid",
+                         "layer 99/99: polygon at (0.3, 1.6) um is on a layer that neither",
+                         "layer met1 (68/20): edge from (0.7, 2) um to (0.5, 2.3) um is not Manhattan"]),
+])
+def test_every_problem_of_a_cell_is_printed(source, tmp_path, capsys, name, problems):
+    code = main(["retarget", name, "--source", str(source), "--out", str(tmp_path / "out"), "--no-png"])
+    error = capsys.readouterr().err.splitlines()
+    assert code == 1
+    plural = "s" if len(problems) > 1 else ""
+    assert re.fullmatch(rf"{name}: failed after [\d.]+ s, {len(problems)} problem{plural}:", error[0]), error
+    assert len(error) == 1 + len(problems), error
+    for line, words in zip(error[1:], problems):
+        assert line.startswith(f"  {source / 'gds' / name}.gds: cell {name}, ") and words in line, line
+    say(f"{name}: {error[0]}")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_missing_or_garbled_cell_fails(source, tmp_path, capsys, case):
+    folder = library(source, tmp_path / "library", ["RT_SERIES"])
+    if case == "missing":
+        name, words = "nokit", f"{folder / 'lef' / 'nokit.lef'}: no such file"
+    else:
+        name, words = "RT_GARBLED", "not a GDS file (no HEADER record at the start)"
+        lef = (folder / "lef" / "RT_SERIES.lef").read_text().replace("RT_SERIES", name)
+        (folder / "lef" / f"{name}.lef").write_text(lef)
+        (folder / "gds" / f"{name}.gds").write_text("RT_GARBLED is not a stream file\n")
+    out = tmp_path / "out"
+    code = main(["retarget", "RT_SERIES", name, "--source", str(folder), "--out", str(out), "--no-png"])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert f"{name}: failed after " in captured.err and words in captured.err, captured.err
+    assert captured.out.splitlines()[-1] == "retarget: 1 of 2 cells written, 1 failed"
+    assert not list(out.rglob(f"{name}.*"))
+    say(f"{case} {name}: {captured.err.splitlines()[1].strip()}")
+
+
+def test_empty_folder_is_refused(tmp_path, capsys):
+    (tmp_path / "gds").mkdir()
+    code = main(["retarget", "--source", str(tmp_path), "--out", str(tmp_path / "out"), "--no-png"])
+    error = capsys.readouterr().err
+    assert code == 2 and "no source cells in" in error, error
+    say(f"empty folder: exit {code}")

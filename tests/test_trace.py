@@ -13,7 +13,7 @@ from knurlcell.generator import generate
 from knurlcell.geometry import Cell
 from knurlcell.layout import read_gds
 from knurlcell.spice import read_subcircuit
-from knurlcell.trace import Device, TraceError, compare_devices, trace
+from knurlcell.trace import Device, TraceError, compare_devices, compare_result, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -261,3 +261,152 @@ def test_drawn_change_is_reported(rules, edit, words):
     lines = compare_devices(source, trace(cell).devices)
     assert len(lines) == 1 and words in lines[0], lines
     say(f"{edit} edit: {lines[0]}")
+
+
+# result comparison
+
+# drawn shapes of the comparison cell by name, and its labels
+SERIES = {
+    "diff": ("diff", 565, 235, 1735, 655),
+    "gate_a": ("poly", 845, 105, 995, 785),
+    "gate_b": ("poly", 1305, 105, 1455, 785),
+    "ground_cut": ("licon", 605, 295, 775, 465),
+    "ground": ("li1", 605, 255, 775, 585),
+    "output_cut": ("licon", 1525, 335, 1695, 505),
+    "output": ("li1", 1525, 255, 1695, 1000),
+    "output_tail": ("li1", 1525, 1000, 1695, 1400),
+    "spare_cut": ("licon", 1065, 900, 1235, 1070),
+    "spare": ("li1", 1065, 820, 1235, 1300),
+    "loose": ("li1", 605, 900, 775, 1300),
+}
+SERIES_LABELS = [(690, 420, "VGND"), (1610, 800, "Y"), (1150, 1200, "Z")]
+
+
+def series_cell(rules, edits: dict | None = None, shift: tuple[int, int] = (0, 0)) -> Cell:
+    """Two series nfets, their outer nets on li1, a spare li1 bar Z and a loose unlabelled bar."""
+    cell = Cell("COMPARE", rules, "drp272", width=2300, height=2720)
+    dx, dy = shift
+    for name, (layer, x0, y0, x1, y1) in SERIES.items():
+        x0, y0, x1, y1 = (edits or {}).get(name, (x0, y0, x1, y1))
+        cell.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    for x, y, text in SERIES_LABELS:
+        cell.label("li1_label", x + dx, y + dy, text)
+    return cell
+
+
+def test_equal_cells_give_no_line(rules):
+    source = trace(series_cell(rules))
+    moved = trace(series_cell(rules, shift=(1000, 500)))
+    assert compare_result(source, source) == []
+
+    # the moved copy names its unlabelled nets after other corners
+    assert compare_result(source, moved) == [] and compare_result(moved, source) == []
+    inner = sorted(name for name in source.net_names if name.startswith("net_"))
+    assert inner and not set(inner) & moved.net_names, (inner, moved.net_names)
+    say(f"equal and moved cells give no line; unlabelled {inner} became "
+        f"{sorted(name for name in moved.net_names if name.startswith('net_'))}")
+
+
+# edit: changed shapes, and the line from the plain cell to the edited one and back
+EDITS = {
+    "open": ({"output_tail": (1525, 1005, 1695, 1405)},
+             "opened: net Y is 2 nets in the target, at li1 (1.525, 0.255) to (1.695, 1) um, "
+             "li1 (1.525, 1.005) to (1.695, 1.405) um",
+             "joined: net Y and the unlabelled net of li1 (1.525, 1.005) to (1.695, 1.405) um are one net "
+             "in the target, at li1 (1.525, 0.255) to (1.695, 1) um"),
+    "join": ({"loose": (605, 900, 1065, 1300)},
+             "joined: net Z and the unlabelled net of li1 (0.605, 0.9) to (0.775, 1.3) um are one net "
+             "in the target, at li1 (0.605, 0.9) to (1.065, 1.3) um",
+             "opened: net Z is 2 nets in the target, at li1 (0.605, 0.9) to (0.775, 1.3) um, "
+             "li1 (1.065, 0.82) to (1.235, 1.3) um"),
+    "length": ({"gate_a": (835, 105, 995, 785)},
+               "L 0.15 um in the source, 0.16 um in the target, at (0.915, 0.445) um in the target",
+               "L 0.16 um in the source, 0.15 um in the target, at (0.92, 0.445) um in the target"),
+}
+MIRRORED = {"open": "joined: ", "join": "opened: ", "length": "changed "}
+
+
+@pytest.mark.parametrize("edit", EDITS)
+def test_one_difference_is_one_line(rules, edit):
+    edits, words, _ = EDITS[edit]
+    lines = compare_result(trace(series_cell(rules)), trace(series_cell(rules, edits)))
+    assert len(lines) == 1 and words in lines[0], lines
+    if edit == "length":
+        assert lines[0].startswith("changed sky130_fd_pr__nfet_01v8 gate unlabelled, VGND/unlabelled, "), lines
+    say(f"{edit}: {lines[0]}")
+
+
+@pytest.mark.parametrize("edit", EDITS)
+def test_difference_mirrors_in_reverse(rules, edit):
+    edits, _, words = EDITS[edit]
+    lines = compare_result(trace(series_cell(rules, edits)), trace(series_cell(rules)))
+    found = [line for line in lines if line.startswith(MIRRORED[edit])]
+    assert len(found) == 1 and words in found[0], lines
+
+    # A join leaves the devices on the joined net with no source net of their own, so they
+    # are listed as well.
+    rest = [line for line in lines if line not in found]
+    if edit == "open":
+        assert rest and all(line.startswith("changed ") and "Y in the source, ? in the target" in line
+                            for line in rest), lines
+    else:
+        assert rest == [], lines
+    say(f"{edit} read backward: {found[0]}" + (f" and {len(rest)} device lines" if rest else ""))
+
+
+@pytest.mark.parametrize("edit, edits, count", [
+    ("tail touching", {"output_tail": (1525, 1000, 1695, 1400)}, 0),
+    ("tail one step off", {"output_tail": (1525, 1005, 1695, 1405)}, 1),
+    ("bar one step short", {"loose": (605, 900, 1060, 1300)}, 0),
+    ("bar touching", {"loose": (605, 900, 1065, 1300)}, 1),
+])
+def test_touching_shapes_are_one_net(rules, edit, edits, count):
+    lines = compare_result(trace(series_cell(rules)), trace(series_cell(rules, edits)))
+    assert len(lines) == count, lines
+    say(f"{edit}: {len(lines)} lines")
+
+
+def test_lost_diffusion_net_is_reported(rules):
+    # drop the spare contact onto the diffusion between the gates, which joins it to Z
+    edits = {"spare_cut": (1065, 335, 1235, 505), "spare": (1065, 255, 1235, 1300)}
+    plain, edited = trace(series_cell(rules)), trace(series_cell(rules, edits))
+    inner = "net_995_235"
+    assert plain.keys[inner][0] == "diffusion" and inner not in edited.net_names, edited.net_names
+    lines = compare_result(plain, edited)
+    lost = [line for line in lines if line.startswith("opened or joined: ")]
+    assert lost == ["opened or joined: the unlabelled net of diffusion (0.995, 0.235) to (1.305, 0.655) um "
+                    "is no net of its own in the target"], lines
+
+    # both devices now end on Z
+    changed = [line for line in lines if line.startswith("changed ")]
+    assert len(changed) == 2 and all("in the source, Z in the target" in line for line in changed), lines
+    say(f"{len(lines)} lines: {lost[0]}")
+
+
+def test_missing_device_is_reported_both_ways(rules):
+    # pull gate b off the diffusion, so that one device is gone
+    edits = {"gate_b": (1305, 705, 1455, 1385)}
+    plain, edited = trace(series_cell(rules)), trace(series_cell(rules, edits))
+    assert len(plain.devices) == 2 and len(edited.devices) == 1
+    forward = compare_result(plain, edited)
+    backward = compare_result(edited, plain)
+    assert any(line.startswith("missing from the target: ") for line in forward), forward
+    assert any(line.startswith("extra in the target: ") for line in backward), backward
+    say(f"gate b lifted: {forward[0]}; back: {backward[0]}")
+
+
+def test_target_with_a_shape_fewer_is_refused(rules):
+    target = series_cell(rules)
+    del target.rects[-1]
+    lines = compare_result(trace(series_cell(rules)), trace(target))
+    assert lines == ["the target has 10 drawn shapes and the source 11, so their nets cannot be compared"], lines
+    say(lines[0])
+
+
+def test_changed_terminal_is_the_one_named(rules):
+    # with gate b lifted, the diffusion right of gate a is on Y, and without it it is not
+    lifted = trace(series_cell(rules, {"gate_b": (1305, 705, 1455, 1385)}))
+    lines = [line for line in compare_result(lifted, trace(series_cell(rules))) if line.startswith("changed ")]
+    assert len(lines) == 1 and lines[0].endswith(
+        ": drain Y in the source, ? in the target, at (0.92, 0.445) um in the target"), lines
+    say(lines[0])

@@ -41,18 +41,34 @@ TWIN_BAR = (300, 1200, 1150, 1370)
 TWIN_INNER = (980, 1200, 1150, 1900)
 TWIN_EXTRA = (640, 1620, 810, 1900)
 
+# kit outline, name text and a poly.short marker over a lone poly strip
+MARKER_LAYER = "poly.short 66/15"
+MARKED_POLY = (385, 1100, 535, 1600)
+MARKER = (345, 1040, 595, 1630)
+
+# a second li1_pin square on the A strip of the inverter, apart from the labelled one
+PIN_STRIP = (1525, 700, 1695, 1525)
+PIN_LABELLED = (1525, 1195, 1695, 1525)
+PIN_SPARE = (1525, 700, 1695, 870)
+
+# two series nfets in the n row and the unlabelled node between them
+SERIES_DIFF = (565, 235, 1735, 655)
+SERIES_GATES = ((845, 105, 995, 785), (1305, 105, 1455, 785))
+SERIES_NODE = (1065, 335, 1235, 505)
+SERIES_STRAP = (1065, 255, 1235, 585)
+
 
 def mirror(box, width=TWIN_WIDTH):
     x0, y0, x1, y1 = box
     return (width - x1, y0, width - x0, y1)
 
 
-def frame(rules: RuleTable, name: str, sites: int) -> Cell:
+def frame(rules: RuleTable, name: str, sites: int, outline: str = "prboundary") -> Cell:
     """Outline, areaid.sc and both rails, drawn as the generator draws them."""
     template = rules.template("drp272")
     width = sites * SITE
     cell = Cell(name, rules, "drp272", width=width, height=HEIGHT)
-    cell.add("prboundary", 0, 0, width, HEIGHT)
+    cell.add(outline, 0, 0, width, HEIGHT)
     cell.add("areaid_sc", 0, 0, width, HEIGHT)
     met1, li1, mcon = template["rail_met1_width"] // 2, template["rail_li1_width"] // 2, rules.rule("mcon_size") // 2
     for net, centre in (("VGND", 0), ("VPWR", HEIGHT)):
@@ -118,9 +134,9 @@ def twin_cell(rules: RuleTable, name: str, extra: str | None) -> Cell:
     return cell
 
 
-def stretch_cell(rules: RuleTable) -> Cell:
+def stretch_cell(rules: RuleTable, name: str = "RT_STRETCH") -> Cell:
     """An inverter with shapes in the n row, the p row and between them, its pins on tracks."""
-    cell = frame(rules, "RT_STRETCH", 5)
+    cell = frame(rules, name, 5)
     width = cell.width
 
     # draw wells, implants and the npc band
@@ -163,6 +179,49 @@ def stretch_cell(rules: RuleTable) -> Cell:
     return cell
 
 
+def marked_cell(rules: RuleTable) -> Cell:
+    """Drawn as the kit draws: outline on 236/0, the cell name as text, a marker over poly."""
+    cell = frame(rules, "RT_MARKED", 3, outline="boundary")
+    cell.label("text", 0, 0, "RT_NAME")
+    cell.add("poly", *MARKED_POLY)
+    cell.add(MARKER_LAYER, *MARKER)
+    return cell
+
+
+def pin_square_cell(rules: RuleTable) -> Cell:
+    """The inverter with a longer A strip that carries a second, unlabelled pin square."""
+    cell = stretch_cell(rules, "RT_PIN_SQUARES")
+
+    # swap the A strip and the spare bar for one long strip
+    cell.rects = [rect for rect in cell.rects if rect.layer != "li1"
+                  or (rect.x0, rect.y0, rect.x1, rect.y1) not in (PIN_LABELLED, (1525, 700, 1695, 1000))]
+    cell.add("li1", *PIN_STRIP)
+
+    # The square gets its port here, as the reader gives it, so that the source LEF has it.
+    cell.add("li1_pin", *PIN_SPARE, net="A")
+    return cell
+
+
+def series_cell(rules: RuleTable) -> Cell:
+    """Two nfets in series from VGND to Y, the node between them contacted and strapped but unlabelled."""
+    cell = frame(rules, "RT_SERIES", 5)
+    width = cell.width
+    cell.add("nsdm", 0, -190, width, 1015)
+    cell.add("diff", *SERIES_DIFF)
+    for gate in SERIES_GATES:
+        cell.add("poly", *gate)
+
+    # contact the rail end, the middle node and the output
+    cell.add("licon", 605, 295, 775, 465)
+    cell.add("li1", 605, 0, 775, 545)
+    cell.add("licon", *SERIES_NODE)
+    cell.add("li1", *SERIES_STRAP)
+    cell.add("licon", 1525, 335, 1695, 505)
+    cell.add("li1", 1525, 255, 1695, 1000)
+    cell.label("li1_label", 1610, 800, "Y")
+    return cell
+
+
 def plain_cell(rules: RuleTable, name: str) -> Cell:
     cell = frame(rules, name, 2)
     cell.add("li1", 400, 1000, 570, 1300)
@@ -184,6 +243,9 @@ def build(rules: RuleTable) -> list[tuple[Cell, list]]:
         (twin_cell(rules, "RT_TWINS_T", "T"), []),
         (twin_cell(rules, "RT_TWINS_F", "F"), []),
         (stretch_cell(rules), []),
+        (marked_cell(rules), []),
+        (pin_square_cell(rules), []),
+        (series_cell(rules), []),
     ]
 
     # break a plain cell in one way each
@@ -195,14 +257,20 @@ def build(rules: RuleTable) -> list[tuple[Cell, list]]:
                   [gdstk.rectangle((0.3, 0.4), (0.6, 0.7), layer=99, datatype=99)]))
     cases.append((plain_cell(rules, "RT_PIN_UNLABELLED"),
                   [gdstk.rectangle((0.4, 1.0), (0.57, 1.3), **layer("li1_pin"))]))
+    cases.append((plain_cell(rules, "RT_THREE_FAULTS"),
+                  [gdstk.rectangle((0.402, 0.4), (0.57, 0.7), **layer("li1")),
+                   gdstk.rectangle((0.3, 1.6), (0.6, 1.9), layer=99, datatype=99),
+                   gdstk.Polygon([(0.3, 2.0), (0.7, 2.0), (0.5, 2.3)], **layer("met1"))]))
     return cases
 
 
 def write(cell: Cell, extra: list, folder: Path) -> list[Path]:
     """GDS and LEF of one case, as a source library folder lays them out."""
-    # name the nets from the labels, because the LEF antenna areas need them
+    # Name the nets from the labels, because the LEF antenna areas need them. Shapes on no
+    # traced net keep what they were drawn with, which gives a pin square its port.
     traced = trace(cell)
-    cell.rects = [replace(rect, net=net) for rect, net in zip(cell.rects, traced.nets)]
+    cell.rects = [replace(rect, net=net if net is not None else rect.net)
+                  for rect, net in zip(cell.rects, traced.nets)]
     library = to_library([cell])
     top = library.cells[0]
     for shape in extra:

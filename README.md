@@ -103,15 +103,17 @@ TAP is one site wide and is the tap of both libraries. It holds a p tap on VGND 
 | `tests/test_generator.py` | the generator, including the device names, unknown tables and keys, duplicate pins and the hvtp islands of mixed-threshold cells |
 | `tests/test_placement_script.py` | that `scripts/and2_placement.py` reproduces `cells/DRP_AND2_1.toml` |
 | `tests/test_mag_roundtrip.py` | the .mag view of DRP_AND2_1 in both libraries: Magic reads it and writes GDS, KLayout compares every drawn layer with the core's GDS, netgen matches Magic's extraction against the schematic, and (for drp272) a second Magic run without the mask hints grows nsdm, psdm, hvtp and npc from the device types, which must lie inside the core's implants and keep the kit's clearances |
-| `tests/test_layout.py` | the GDS reader: rectangles, split polygons, labels and pins, flattening, and the errors for an off-grid vertex, a non-Manhattan edge, an unknown layer, a pin without a label and broken files; the LEF port reader |
-| `tests/test_trace.py` | nets and devices traced from the layout, against the schematic of every built cell, and the device-list comparison |
+| `tests/test_layout.py` | the GDS reader: rectangles, split polygons, labels and pins, flattening, the outline on 235/4 or 236/0, carried text and markers, pin squares with no label of their own, every problem of a cell in one report, and the errors for an off-grid vertex, a non-Manhattan edge, a layer off the kit's map and broken files; the LEF port reader with its port rectangles |
+| `tests/test_kitmap.py` | the kit layer map in `rules/sky130_layer_map.toml` against the kit's `sky130A.lyp`, and broken maps |
+| `tests/test_kit_library.py` | `scripts/kit_library.py`: copied cells equal the kit's, and unknown cells or a broken kit write nothing |
+| `tests/test_trace.py` | nets and devices traced from the layout, against the schematic of every built cell, the device-list comparison, and the check of a moved cell, which finds opened and joined nets and changed devices by the source shapes that they hold |
 | `tests/test_graph.py` | the longest-path solver, positive cycles with the rules on them, and the propagated bounds |
-| `tests/test_retarget.py` | the retargeter on synthetic cells (written by `tests/cases/make_retarget_cases.py`): shapes at the minimum spacing and one grid step below, a chain worked out by hand, contradicting rules, twins stretched on one side in both orders, a stretch that keeps every spacing, contact sizes and enclosures from the table; every bad input through the command line, which must leave no file; and the real cells |
+| `tests/test_retarget.py` | the retargeter on synthetic cells (written by `tests/cases/make_retarget_cases.py`): shapes at the minimum spacing and one grid step below, a chain worked out by hand, contradicting rules, twins stretched on one side in both orders, a stretch that keeps every spacing, contact sizes and enclosures from the table, hand-drawn cells with the kit's outline, text, markers and unlabelled pin squares; the planted gate length, open and short faults; runs over a folder with good and bad cells; every bad input through the command line, which must leave no file; and the real cells |
 | `tests/test_lef.py` | the LEF: pin shapes, OBS, antenna areas against a hand calculation, symmetry |
 | `tests/test_hvtp.py` | the hvtp.3 and hvtp.4 check, 0.005 um each side of each limit |
 | `tests/test_balance_bench.py`, `tests/test_sizing_study.py` | the two benches' parsing and judging, and one real run of each |
 
-Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fault]]` entry applies to a copy of the sources. The entry or test fails if the bug is not caught. `rule_li_space` lowers li.3 in the rule table by one grid step, and its build retargets only DRP_AND2_1 into drp333, where drc catches it. `and2_keeper_length` is not caught and stands in `signoff/pending`.
+Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fault]]` entry applies to a copy of the sources. The entry or test fails if the bug is not caught. `retarget_gate_length`, `retarget_open` and `retarget_short` make a copy of the retargeter write one gate 5 nm longer, cut one li1 strap short of a contact or widen one li1 shape onto its neighbour, and `tests/test_retarget.py` checks that the net and device check stops each one. `rule_li_space` lowers li.3 in the rule table by one grid step, and its build retargets only DRP_AND2_1 into drp333, where drc catches it. `and2_keeper_length` is not caught and stands in `signoff/pending`.
 
 `scripts/retarget_benchmark.py` retargets synthetic cells of about 100, 1,000 and 10,000 rectangles and writes `reports/retarget_benchmark.md`, with the machine and the date of its run.
 
