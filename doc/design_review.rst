@@ -106,4 +106,4 @@ The review of the retargeter found four more cases, RV10 to RV13. RV11 comes wit
      - Where the fix is shown
    * - RV10
      - The retargeter takes only layouts that its own generator drew
-     - Partly shown. The reading half is shown. The reader takes the outline on 235/4 or 236/0, carries the text on 83/44 and every other layer of the kit's layer map (``rules/sky130_layer_map.toml``, compared with the kit's ``sky130A.lyp`` by ``tests/test_kitmap.py``), gives an unlabelled pin square the port of the label on the shape it touches or of the LEF port that covers it, and lists every problem of a cell (``tests/test_layout.py``). Nets are compared as sets of source shapes, so a moved unlabelled net is no change, while a gate one grid step longer, an opened net and a joined net each stop the cell with its place. Three deliberate test bugs in ``tests/faults/`` plant these on a copy of the retargeter (``tests/test_retarget.py``, ``tests/test_trace.py``). A run over a folder gives each cell a line, writes every cell that passed, removes every view of one that failed and ends with a summary. In ``make hd333`` none of the twelve kit cells of the test library stops on a layer, a label or a net name. Four come out (inv_1, inv_4, o21ai_0 and xnor2_1), and of these inv_1, inv_4 and xnor2_1 pass drc, abutment, lvs and lef in ``signoff run signoff/hd333.toml``. The other eight stop in the constraint graphs or on a pin track, and o21ai_0 fails li.5. Each stands in ``signoff/pending`` with its reason. The graph half is not built yet: width, enclosure and extension still bind single rectangles of a polygon, a pair apart on both axes is still given the full rule on one axis, and a gate's L is checked after the solve rather than held by the graph. Across all 437 cells of sky130_fd_sc_hd, the net check stops 25 cells whose gates came out at L 0.155 to 0.3 um (``reports/kit_survey.md``).
+     - Partly shown. The reading half is shown. The reader takes the outline on 235/4 or 236/0, carries the text on 83/44 and every other layer of the kit's layer map (``rules/sky130_layer_map.toml``, compared with the kit's ``sky130A.lyp`` by ``tests/test_kitmap.py``), gives an unlabelled pin square the port of the label on the shape it touches or of the LEF port that covers it, and lists every problem of a cell (``tests/test_layout.py``: ``test_outline_on_either_layer``, ``test_kit_text_and_marker_are_carried``, ``test_pin_square_takes_the_label_it_touches``, ``test_pin_square_takes_the_lef_port_that_covers_it``, ``test_every_problem_of_a_cell``). Nets are compared as sets of source shapes, so a moved unlabelled net is no change (``test_unlabelled_node_moves_and_matches``), while a gate one grid step longer, an opened net and a joined net each stop the cell with its place. The deliberate test bugs ``retarget_gate_length``, ``retarget_open`` and ``retarget_short`` in ``tests/faults/`` plant these on a copy of the retargeter, and ``test_planted_fault_is_caught`` in ``tests/test_retarget.py`` shows each one refused with nothing written. A run over a folder gives each cell a line, writes every cell that passed, removes every view of one that failed and ends with a summary (``test_folder_run_writes_the_good_cells``). In ``make hd333`` none of the twelve kit cells of the test library stops on a layer, a label or a net name. Four come out (inv_1, inv_4, o21ai_0 and xnor2_1), and of these inv_1, inv_4 and xnor2_1 pass drc, abutment, lvs and lef in ``signoff run signoff/hd333.toml`` (``.ci/run`` on a clean clone of 6272047). The other eight stop in the constraint graphs or on a pin track, and o21ai_0 fails li.5. Each stands in ``signoff/pending`` with its reason. The graph half is not built yet: width, enclosure and extension still bind single rectangles of a polygon, a pair apart on both axes is still given the full rule on one axis, and a gate's L is checked after the solve rather than held by the graph. Across all 437 cells of sky130_fd_sc_hd, 59 come out and the net check stops 25 whose gates came out at L 0.155 to 0.3 um (``reports/kit_survey.md``).

@@ -34,7 +34,7 @@ The project's sign-off is the `signoff` command, which you need but which this p
 
 Two hvtp rules are in no deck that signoff runs: hvtp.3 (hvtp past an hvt pfet gate) and hvtp.4 (hvtp to a standard-Vt pfet gate), both 0.18 um. `make test` checks them on every built cell of both libraries with `python3 -m knurlcell.hvtp`, and `signoff/pending` carries the row `knurlcell:tool:hvtp` for them.
 
-Both libraries are `SIGNOFF OPEN` (`.ci/run` on a clean clone of commit 4330061). In each, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass for DRP_AND2_1 and TAP, and the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss. In drp272 the faults and2_swap_a_rails and and2_keeper_length_cap are caught, and in drp333 the rule-table fault rule_li_space. `signoff/pending` lists the rest: Liberty and arcs, the routed blocks, the other cells, the keeper fault that the keeper row cannot see, the Y_F wire fault of the retargeter, and the energy-spread stretch row, which DRP_AND2_1 misses in both libraries.
+Both libraries are `SIGNOFF OPEN` (`.ci/run` on a clean clone of commit 6272047, whose figures equal those of 4330061 because the retargeted DRP_AND2_1 and TAP kept every shape and their LEF). In each, drc, abutment, lvs, pex, lef, original, logic and rebuilt pass for DRP_AND2_1 and TAP, and the locked rows and2_cap_balance, and2_delay_balance and and2_keeper and the project row and2_dyn_balance pass at tt and ss. In drp272 the faults and2_swap_a_rails and and2_keeper_length_cap are caught, and in drp333 the rule-table fault rule_li_space. `signoff/pending` lists the rest: Liberty and arcs, the routed blocks, the other cells, the keeper fault that the keeper row cannot see, the Y_F wire fault of the retargeter, the energy-spread stretch row, which DRP_AND2_1 misses in both libraries, and the kit cells of the test library hd333 that do not come out or fail a check. In hd333, `signoff run signoff/hd333.toml --only drc,abutment,lvs,lef` ends `SIGNOFF PARTIAL`, because the other checks are left out, with inv_1, inv_4, xnor2_1 and TAP passing all four checks (the same run).
 
 ## Cells
 
@@ -128,7 +128,9 @@ Each patch in `tests/faults/` is a deliberate bug that a test or a signoff `[[fa
 |---|---|---|
 | `bash .ci/run` on a clean clone of 4330061, empty HOME | 8 cores | 138 s |
 | `bash .ci/run` on a clean clone of 5b4d204 under `taskset -c 0,1`, empty HOME | 2 cores | 208 s (328 s of CPU, 5.5 core-minutes of the 100 allowed) |
+| `bash .ci/run` on a clean clone of 6272047, empty HOME | 8 cores | 144 s, while `make survey` ran beside it |
+| `bash .ci/run` on a clean clone of 2c36b78 under `taskset -c 0,1`, empty HOME | 2 cores | 184 s (291 s of CPU, 4.9 core-minutes of the 100 allowed) |
 
-Most of the time goes to the 822 unit tests (69 s on 2 cores) and to the two `signoff run`s, whose checks run side by side. Retargeting both cells takes about 2 s. At f744751, with 341 unit tests, `pytest --durations` under `taskset -c 0,1` put the sizing study's real run at 24 s and the balance bench's schematic run at 16 s.
+Most of the time goes to the 935 unit tests (63 s on 2 cores at 2c36b78) and to the three `signoff run`s, whose checks run side by side. Retargeting both cells takes about 2 s, and the twelve kit cells of hd333 under 2 s more. At f744751, with 341 unit tests, `pytest --durations` under `taskset -c 0,1` put the sizing study's real run at 24 s and the balance bench's schematic run at 16 s.
 
 The review of the plan's design findings, and where each one is shown to hold, is in `doc/design_review.rst`.

@@ -77,4 +77,18 @@ These come from `make` in `.ci/run` on a clean clone of commit 4330061 (the leng
 
 The planted fault `rule_li_space` (`tests/faults/rule_li_space.patch`) lowers li.3 in the rule table by one grid step to 0.165 um. The retargeter then packs li1 to 0.165 um, and signoff's drc finds 38 li.3 errors in DRP_AND2_1 of drp333 (the same run).
 
+The twelve kit cells of the test library come out as follows (`make hd333` and `signoff run signoff/hd333.toml --only drc,abutment,lvs,lef` in `.ci/run` on a clean clone of commit 6272047).
+
+| Cell | hd | drp333 | Result |
+|---|---|---|---|
+| inv_1 | 1.38 x 2.72 um | 1.92 x 3.33 um | drc, abutment, lvs and lef pass |
+| inv_4 | 2.30 x 2.72 um | 2.40 x 3.33 um | drc, abutment, lvs and lef pass |
+| xnor2_1 | 3.22 x 2.72 um | 3.84 x 3.33 um | drc, abutment, lvs and lef pass |
+| o21ai_0 | 1.84 x 2.72 um | 2.40 x 3.33 um | lvs and lef pass; li1 encloses two licons by less than 0.08 um on two adjacent edges (li.5) |
+| nand2_1, nor2_1, nand3_1, a21oi_1, a22oi_1, mux2_1 | | | the x graph finds no vertical track for a pin square, or closes a positive cycle (nand2_1) |
+| or2_1 | | | the y graph closes a positive cycle (poly.8 against the psdm band) |
+| dfrtp_1 | | | the x graph closes a positive cycle (npc.2 between two rectangles of one npc polygon) |
+
+The cells that stop in the graphs stop because the graphs still apply width, enclosure and extension to single rectangles of a polygon and the full spacing rule to pairs that are apart on both axes, and because a pin square drawn as the kit draws it (0.17 um wide) leaves no room to reach a track once its edges keep their columns. `python3 scripts/kit_survey.py` (`make survey`) runs all 437 cells of sky130_fd_sc_hd in the same way. `reports/kit_survey.md` gives the step where each cell stops. Twenty cells stop while they are read: ten (the fill and tap cells and probec_p_8) carry no outline on 235/4 or 236/0, nine carry labels or vertices off the 5 nm grid, and sdfrbp_1 has an li1 pin square at (11.63, 2.635) um that no label and no LEF port claims.
+
 `scripts/retarget_benchmark.py` times the retargeter on synthetic cells of about 100, 1,000 and 10,000 rectangles and writes `reports/retarget_benchmark.md`. The graph grows linearly with the shapes, because pairs are found through the bins, while the time grows faster than that at 10,000 rectangles, most of it in the longest-path solves.
