@@ -1021,7 +1021,6 @@ class Retargeter:
         cell.ports = [Port(port.name, port.direction, port.use) for port in self.ports]
         return cell
 
-
     def outline_point(self, x: int, y: int, width: int) -> tuple[int, int]:
         """A point at the same share of the outline, on the grid."""
         def scale(value, old, new):
