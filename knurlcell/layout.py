@@ -11,6 +11,7 @@ import klayout.db as db
 from .files import gds_problem
 from .geometry import Cell, GeometryError, Label, Rect
 from .rules import RuleError, RuleTable
+from .trace import region
 
 
 
@@ -194,14 +195,8 @@ class Reader:
         else the one whose LEF port covers the square.
         """
         base = PIN_BASES[name]
-        square = db.Region()
-        for rect in drawn:
-            square.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-        square.merge()
-        under = db.Region()
-        for rect in cell.on(base):
-            under.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-        touched = list(under.merged().interacting(square).each())
+        square = region(drawn)
+        touched = list(region(cell.on(base)).interacting(square).each())
         named = sorted({label.text for label in cell.labels
                         if label.pin and label.layer == f"{name.removesuffix('_pin')}_label"
                         and any(shape.inside(db.Point(label.x, label.y)) for shape in touched)})

@@ -88,6 +88,11 @@ class Template:
         return self.text[key]
 
 
+def carried_name(kit_name: str, gds: tuple[int, int]) -> str:
+    """The name of a kit layer that the table gives no role, such as 'poly.short 66/15'."""
+    return f"{kit_name} {gds[0]}/{gds[1]}"
+
+
 class RuleTable:
     def __init__(self, path: str | Path = DEFAULT_TABLE):
         self.path = Path(path)
@@ -264,7 +269,7 @@ class RuleTable:
             if layer.gds == gds:
                 return layer
         if gds in self.kit_layers:
-            return Layer(f"{self.kit_layers[gds]} {gds[0]}/{gds[1]}", gds, "")
+            return Layer(carried_name(self.kit_layers[gds], gds), gds, "")
         return None
 
     def carried(self, name: str) -> Layer | None:
@@ -274,7 +279,8 @@ class RuleTable:
         if len(parts) != 2 or not all(part.isdigit() for part in parts):
             return None
         gds = (int(parts[0]), int(parts[1]))
-        if self.kit_layers.get(gds) != kit_name or any(layer.gds == gds for layer in self.layers.values()):
+        if (self.kit_layers.get(gds) != kit_name or carried_name(kit_name, gds) != name
+                or any(layer.gds == gds for layer in self.layers.values())):
             return None
         return Layer(name, gds, "")
 
