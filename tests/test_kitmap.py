@@ -139,6 +139,7 @@ def test_layer_by_gds(rules):
     ("poly.short 66/16", None),
     ("poly.short", None),
     ("poly.short 66/x", None),
+    ("poly.short 066/15", None),
 ])
 def test_carried_names(rules, name, expected):
     assert rules.carried(name) == expected
