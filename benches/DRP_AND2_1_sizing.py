@@ -240,24 +240,27 @@ def device_count(text):
 # function of cells/DRP_AND2_1.v
 
 def verilog_outputs(text):
+    """Return the pull-down function of each output's dynamic node in the .v file."""
     outputs = {}
-    for name, expression in re.findall(r"assign\s+(Y_[TF])\s*=\s*([^;]+);", text):
+    for rail, expression in re.findall(r"wire\s+pull_([tf])\s*=\s*([^;]+);", text):
+        name = f"Y_{rail.upper()}"
         if not re.fullmatch(r"[A-Z_&|()\s]+", expression):
             raise StudyError(f"{name} uses an operator the study does not read: {expression}")
         outputs[name] = expression
     if sorted(outputs) != ["Y_F", "Y_T"]:
-        raise StudyError("no assign for Y_T and Y_F")
+        raise StudyError("no wires pull_t and pull_f for Y_T and Y_F")
     return outputs
 
 
 def check_function(text, function=CANDIDATES[CHOSEN]["function"]):
-    """Compare the assigns of the .v file with the study's table over all 32 inputs."""
+    """Compare the pull-downs of the .v file, gated by CLK, with the study's table over all 32 inputs."""
+    # the study applies every state from precharge, so the model's hold plays no part
     outputs = verilog_outputs(text)
     problems = []
     for clock, *rails in itertools.product((0, 1), repeat=5):
         levels = dict(zip(("A_T", "A_F", "B_T", "B_F"), rails), CLK=clock)
         try:
-            found = [eval(outputs[name], {"__builtins__": {}}, levels) & 1
+            found = [clock & eval(outputs[name], {"__builtins__": {}}, levels) & 1
                      for name in ("Y_T", "Y_F")]
         except (NameError, SyntaxError, TypeError) as error:
             raise StudyError(f"cannot evaluate the .v assigns: {error}") from None

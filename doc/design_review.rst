@@ -69,7 +69,7 @@ The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows b
      - Partly shown. Every stack node is precharged and every stack carries the same devices over a footer of its own, so the schematic's energy spread over the 16 ordered vector pairs is 0.15% at tt and 0.13% at ss (``python3 benches/DRP_AND2_1_sizing.py``). On the extracted netlist the and2_balance bench gives 2.09% and 1.92%, against 14.9% and 20.6% at review. The stretch row and2_energy_spread (at most 1%) is missed and stands in ``signoff/pending`` (``knurlcell:stretch:and2_energy_spread``).
    * - RV2
      - Y_F evaluates early on A_F alone
-     - Shown by signoff's logic check against ``cells/DRP_AND2_1.v``, whose outputs stay low while either pair is in the spacer, and by the and2_keeper bench, which fails its row if any partial input set raises an output. Neither happens at tt or ss.
+     - Shown by signoff's logic check against ``cells/DRP_AND2_1.v``, whose outputs do not rise while either pair is in the spacer, and by the and2_keeper bench, which fails its row if any partial input set raises an output. Neither happens at tt or ss.
    * - RV3
      - The keeper margin is 0.2 points, and the keeper fault cannot move it
      - Shown for the margin: the worst droop over the four partial sets is 1.94% at tt and 1.76% at ss against 10%. Not shown for the fault: a longer keeper L does not raise the droop of this cell, as the fault ``and2_keeper_length`` and the keeper-L table of ``benches/DRP_AND2_1_sizing.md`` show, and the miss stands in ``signoff/pending``.
@@ -91,6 +91,9 @@ The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows b
    * - RV9
      - The output pull-up is the minimum device
      - Shown by the sweep in ``benches/DRP_AND2_1_sizing.md``: the output inverter's pfet is 0.84 um (two fingers), which gains about 70 ps at tt and 150 ps at ss over 0.42 um on the schematic. The extracted worst CLK-to-output rise is 350.5 ps at tt and 728.6 ps at ss, against 379 ps and 766 ps at review.
+   * - I24
+     - The model drops a risen output before CLK falls
+     - Shown by ``tests/test_and2_model.py``: ``cells/DRP_AND2_1.v`` holds a risen output until CLK falls, agrees with the extracted drp333 cell at tt in every sample, and its planted combinational copy is caught.
 
 Review of the retargeter
 ------------------------

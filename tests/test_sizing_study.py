@@ -115,7 +115,7 @@ def test_function_file_matches_the_study():
 
 def test_old_function_file_is_caught():
     text = FUNCTION.read_text()
-    old = re.sub(r"assign Y_F = [^;]+;", "assign Y_F = CLK & (A_F | (A_T & B_F));", text)
+    old = re.sub(r"wire pull_f = [^;]+;", "wire pull_f = A_F | (A_T & B_F);", text)
     assert old != text
     problems = study.check_function(old)
     print(f"old Y_F: {len(problems)} differences, first {problems[0]}", flush=True)

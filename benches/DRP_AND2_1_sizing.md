@@ -7,7 +7,7 @@ DRP_AND2_1 is drawn from the schematic in cells/DRP_AND2_1.spice. Every path fro
 | Y_T | CLK & A_T & B_T |
 | Y_F | CLK & (A_T \| A_F) & (B_T \| B_F) & (A_F \| B_F) |
 
-With either input pair in the spacer (both rails low), both outputs stay low. This is the function in cells/DRP_AND2_1.v, and the study compares the two before it runs. The drawn size of the cell is given in the README.
+With either input pair in the spacer (both rails low), both outputs stay low. cells/DRP_AND2_1.v gives these functions as the pull-downs of DYN_T and DYN_F, and the study compares them with its table before it runs. The drawn size of the cell is given in the README.
 
 The figures below are schematic figures with an estimated diffusion. The extracted cell is judged by the balance and keeper benches (benches/DRP_AND2_1_balance.md), and those decide sign-off.
 
@@ -82,7 +82,7 @@ A run fails if any of these checks fails.
 | CLK-to-output rise | inside the evaluate phase |
 | energy of every counted cycle | above zero |
 | supply that ngspice reports | the corner's vdd |
-| the function in cells/DRP_AND2_1.v | the same as the study's table for all 32 input states |
+| the pull-down functions in cells/DRP_AND2_1.v | the same as the study's table for all 32 input states |
 | the log | ngspice exits with 0, prints no error and no failed measurement, and prints the end marker and every value |
 
 The figures are taken over cycles 1 to 16.
