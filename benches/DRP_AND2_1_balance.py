@@ -180,13 +180,19 @@ def balance_cycles():
     return cycles
 
 
-def balance_deck(title, header, cell_file, vdd):
+def balance_stimulus(vdd):
+    """Return the clock and rails of the balance run, and (vector, previous vector) of every cycle."""
     waves = Waves(vdd)
     cycles = [(VECTORS[SEQUENCE[0]], None)] + balance_cycles()
     for k, (vector, previous) in enumerate(cycles):
         if vector is not None:
             waves.vector(k * PERIOD, vector)
         waves.cycle(k * PERIOD)
+    return waves, cycles
+
+
+def balance_deck(title, header, cell_file, vdd):
+    waves, cycles = balance_stimulus(vdd)
     stop = len(cycles) * PERIOD + PERIOD / 2
 
     lines = [f"* {title}", f".include \"{header}\"", f".include \"{cell_file}\""]

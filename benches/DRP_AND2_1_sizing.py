@@ -263,7 +263,7 @@ def check_function(text, function=CANDIDATES[CHOSEN]["function"]):
             found = [clock & eval(outputs[name], {"__builtins__": {}}, levels) & 1
                      for name in ("Y_T", "Y_F")]
         except (NameError, SyntaxError, TypeError) as error:
-            raise StudyError(f"cannot evaluate the .v assigns: {error}") from None
+            raise StudyError(f"cannot evaluate the .v pull-downs: {error}") from None
         wanted = [clock & value for value in function(*rails)]
         if found != wanted:
             problems.append("CLK={} A_T={} A_F={} B_T={} B_F={}: .v gives Y_T={} Y_F={}, "

@@ -26,6 +26,7 @@ PHASES = {"precharge": bench.PERIOD / 2 - 0.05,
           "evaluate": bench.SPACER_AT - 0.05,
           "end": bench.PERIOD - 0.05}
 MARKER = "samples complete"
+OUTPUTS = ("y_t", "y_f")
 LOW_PCT = 10.0
 HIGH_PCT = 90.0
 
@@ -42,12 +43,7 @@ def say(text: str):
 
 def stimulus(vdd):
     """The balance bench's clock and rails, and the vector of each cycle (None: spacer)."""
-    waves = bench.Waves(vdd)
-    cycles = [(bench.VECTORS[bench.SEQUENCE[0]], None)] + bench.balance_cycles()
-    for k, (vector, _) in enumerate(cycles):
-        if vector is not None:
-            waves.vector(k * bench.PERIOD, vector)
-        waves.cycle(k * bench.PERIOD)
+    waves, cycles = bench.balance_stimulus(vdd)
     return waves, [vector for vector, _ in cycles]
 
 
@@ -61,7 +57,8 @@ def expected(vectors):
     """Return {(cycle, phase): (Y_T, Y_F)}: low in precharge, the risen output held to the CLK fall."""
     levels = {}
     for k, vector in enumerate(vectors):
-        risen = (0, 0) if vector is None else ((1, 0) if vector == (1, 1) else (0, 1))
+        rising = bench.rising_output(vector) if vector is not None else None
+        risen = (int(rising == "y_t"), int(rising == "y_f"))
         levels[(k, "precharge")] = (0, 0)
         levels[(k, "evaluate")] = risen
         levels[(k, "end")] = risen
@@ -164,11 +161,11 @@ def deck(header, netlist, vdd):
               ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17", ".control",
               f"tran 5p {stop:.3f}n 0 20p"]
     for (cycle, phase), time in times.items():
-        for output in ("y_t", "y_f"):
+        for output in OUTPUTS:
             name = f"{output}_{cycle}_{phase}"
             lines += [f"meas tran {name} find v({output}) at={time:.3f}n",
-                      f"echo \"sample {cycle} {phase} {output} $&{name}\""]
-    lines += [f"echo \"{MARKER}\"", ".endc", ".end"]
+                      f"echo \"cycle {cycle} {output}_{phase} $&{name}\""]
+    lines += [f"echo \"{bench.MARKER}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
 
@@ -183,36 +180,15 @@ def level(volts, vdd):
 
 
 def read_levels(log, keys, vdd):
-    """Return {(cycle, phase): (Y_T, Y_F)} from the deck's echo lines."""
-    volts = {}
-    complete = False
-    for raw in log.splitlines():
-        line = raw.strip()
-        lowered = line.lower()
-        if lowered.startswith("error") or lowered.endswith("failed!") or "timestep too small" in lowered:
-            raise SampleError(f"ngspice: {line}")
-        if line == MARKER:
-            complete = True
-            continue
-        fields = line.split()
-        if not fields or fields[0] != "sample":
-            continue
-        if len(fields) != 5 or not fields[1].isdigit() or fields[3] not in ("y_t", "y_f"):
-            raise SampleError(f"garbled line {line!r}")
-        key = (int(fields[1]), fields[2], fields[3])
-        if key in volts:
-            raise SampleError(f"{line!r} printed twice")
-        volts[key] = bench.number(fields[4], line)
-    if not complete:
-        raise SampleError("ngspice stopped before the last sample")
+    """Return {(cycle, phase): (Y_T, Y_F)} from the deck's echo lines, read as the balance bench reads its own."""
+    volts = bench.read_log(log)
     found = {}
     for cycle, phase in keys:
         pair = []
-        for output in ("y_t", "y_f"):
-            if (cycle, phase, output) not in volts:
-                raise SampleError(f"no sample {cycle} {phase} {output}")
-            value = volts[(cycle, phase, output)]
-            pair.append(level(value, vdd) if level(value, vdd) is not None else f"{value:.3f} V")
+        for output in OUTPUTS:
+            value = bench.lookup(volts, "cycle", str(cycle), f"{output}_{phase}")
+            logic = level(value, vdd)
+            pair.append(f"{value:.3f} V" if logic is None else logic)
         found[(cycle, phase)] = tuple(pair)
     return found
 
@@ -331,27 +307,28 @@ def test_level_within_ten_percent_of_a_rail(percent, value):
 
 
 def levels_log(keys, volts=0.01):
-    lines = [f"sample {cycle} {phase} {output} {volts:.6e}" for cycle, phase in keys for output in ("y_t", "y_f")]
-    return "\n".join(["Circuit: * DRP_AND2_1 model comparison"] + lines + [MARKER]) + "\n"
+    lines = [f"cycle {cycle} {output}_{phase} {volts:.6e}" for cycle, phase in keys for output in OUTPUTS]
+    return "\n".join(["Circuit: * DRP_AND2_1 model comparison"] + lines + [bench.MARKER]) + "\n"
 
 
 def test_levels_read_back(keys):
-    log = levels_log(keys).replace("sample 5 end y_f 1.000000e-02", "sample 5 end y_f 1.790000e+00")
-    log = log.replace("sample 6 end y_t 1.000000e-02", "sample 6 end y_t 9.000000e-01")
+    log = levels_log(keys).replace("cycle 5 y_f_end 1.000000e-02", "cycle 5 y_f_end 1.790000e+00")
+    log = log.replace("cycle 6 y_t_end 1.000000e-02", "cycle 6 y_t_end 9.000000e-01")
     found = read_levels(log, keys, 1.8)
     assert found[(5, "end")] == (0, 1)
     assert found[(6, "end")] == ("0.900 V", 0)
     assert found[(0, "precharge")] == (0, 0)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "error", "no marker", "twice", "empty"])
+@pytest.mark.parametrize("case", ["missing", "garbled", "unparsable", "error", "no marker", "twice", "empty"])
 def test_bad_ngspice_output_fails(keys, case):
     clean = levels_log(keys)
     first = clean.splitlines()[1]
     logs = {"missing": clean.replace(first + "\n", ""),
-            "garbled": clean.replace(first, " ".join(first.split()[:4] + ["failed"])),
+            "garbled": clean.replace(first, first + " 1"),
+            "unparsable": clean.replace(first, " ".join(first.split()[:3] + ["failed"])),
             "error": clean + "Error: measure y_t_3_end failed!\n",
-            "no marker": clean.replace(MARKER, ""), "twice": clean + first + "\n", "empty": ""}
-    with pytest.raises((SampleError, bench.BenchError)) as error:
+            "no marker": clean.replace(bench.MARKER, ""), "twice": clean + first + "\n", "empty": ""}
+    with pytest.raises(bench.BenchError) as error:
         read_levels(logs[case], keys, 1.8)
     say(f"{case}: {error.value}")
