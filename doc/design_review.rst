@@ -94,6 +94,9 @@ The review of the drawn DRP_AND2_1 found nine more cases, RV1 to RV9. The rows b
    * - I24
      - The model drops a risen output before CLK falls
      - Shown by ``tests/test_and2_model.py``: ``cells/DRP_AND2_1.v`` holds a risen output until CLK falls, agrees with the extracted drp333 cell at tt in every sample, and its planted combinational copy is caught.
+   * - I25
+     - Documents omit the unequal input pins and the input hold
+     - Shown in the README (chained cells see unequal loads; inputs stay valid until the output rises) and in ``doc/retarget.md`` (input rails are not held alike).
 
 Review of the retargeter
 ------------------------

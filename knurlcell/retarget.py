@@ -782,7 +782,7 @@ class Retargeter:
     # twins
     def twins(self) -> list[tuple[str, str, list[tuple[int, int]], bool]]:
         """Net pairs drawn as mirror images, with their mirrored shapes and whether all pair."""
-        # Outputs and inner nets pair up; inputs are the driver's to balance.
+        # Outputs and inner nets pair up; inputs are left out, so input rails are not held alike.
         width = self.size[0]
         inputs = {port.name for port in self.ports if port.direction == "input"}
         by_net: dict[str, dict[tuple, int]] = {}

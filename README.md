@@ -47,6 +47,8 @@ The areas are signoff's `CELL.area_um2` from the run named above. For comparison
 
 An input pair is in the spacer while both of its rails are low. Every path from a dynamic node to ground passes one device of each pair, so both outputs stay low until both pairs have left the spacer, and no output rises on one pair alone. The logic check runs the cell with the legal set `!(A_T & A_F) & !(B_T & B_F)`, which includes the spacer.
 
+Each input pair must stay out of the spacer until the output has risen. The balance bench returns the pairs to the spacer 1 ns into evaluate, which the cell meets at tt and ss. With device mismatch at ss, some cells take longer than that to evaluate, and then neither output rises or one stops part way.
+
 DRP_AND2_1 has three stacks, each of two nfets over a footer node of its own with a clocked 0.84 um footer: B_T over A_T on DYN_T (stack node NT, footer node FOOT_T), B_T over A_F on DYN_F (NF, FOOT_F), and B_F over either rail of A on DYN_F (NS, FOOT_S). All stack nodes are precharged with the dynamic nodes, so every evaluate starts from vdd on every internal node. Off nfets on NT and NF make them carry what NS carries. A fourth stack on DYN_T, with XMNDM_T gated by B_F onto ND, which is precharged and never discharged, gives DYN_T and the B_F pin what DYN_F and B_F see on the other rail. In the layout the F half is the mirror image of the T half. Every pfet is pfet_01v8_hvt, as in sky130_fd_sc_hd, so hvtp covers the whole p row. The precharge pfets were pfet_01v8 at first, and the hvtp islands that this left met those of the next row corner to corner in the abutment check. The output inverter's pfet is 0.84 um wide, chosen in the sizing study.
 
 The extracted cell gives these figures in both libraries (the run named above, 5 fF on each output, benches described in `benches/DRP_AND2_1_balance.md`).
@@ -60,6 +62,8 @@ The extracted cell gives these figures in both libraries (the run named above, 5
 | droop of a held dynamic node, worst partial input set, 1 us | 1.94% | 1.76% | 1.98% | 1.75% | 10% (locked) |
 | VPWR energy per cycle, mean | 84.5 fJ | 73.2 fJ | 90.0 fJ | 77.7 fJ | |
 | energy spread over the 16 ordered vector pairs, (max - min) / mean | 2.09% | 1.92% | 2.07% | 1.88% | 1% (stretch) |
+
+These figures hold with equal loads on Y_T and Y_F. The two rails of each input pair carry unequal wiring, so their input capacitances differ, and a DRP_AND2_1 that drives another one's input pair sees unequal loads. In such a path its evaluate delays differ by more than 2%.
 
 The retargeted cell is 5 to 6% slower and draws about 6% more energy per cycle than the drawn one. The taller row stretches the wires between the n and p rows, and signoff's extracted wiring grows from 25.9 fF to 29.1 fF (`DRP_AND2_1.wiring_fF`). Its Y_T and Y_F wires are equal in length in both libraries (4.535 um in drp272 and 6.245 um in drp333, from `knurlcell.retarget.wire_length` on each GDS of the same run), so their difference is 0 in both.
 

@@ -56,7 +56,7 @@ In y the rails sit at 0 and 3.33 um. Short pins are placed first on a horizontal
 
 ## Balance
 
-Nets drawn as mirror images of one another about the cell's vertical middle are twins (in DRP_AND2_1: Y_T and Y_F, NT and NF, ND and NS, FOOT_T and FOOT_F, and in part DYN_T and DYN_F, FOOT_D and FOOT_S). Inputs are left out, because their wiring is the driver's to balance.
+Nets drawn as mirror images of one another about the cell's vertical middle are twins (in DRP_AND2_1: Y_T and Y_F, NT and NF, ND and NS, FOOT_T and FOOT_F, and in part DYN_T and DYN_F, FOOT_D and FOOT_S). Inputs are left out, so the two rails of an input pair are not held alike.
 
 In y each pair of twin shapes is placed as one, so matching edges keep the offset they were drawn with. In x the F shape's edges lie in reverse order to the T shape's, so a fixed offset between matching edges would tie the two halves together and close positive cycles. Both shapes therefore get the larger of their two sizes as a least size, and joined twin shapes the larger of their two overlaps, and the x graph is solved again until nothing grows. The wire length of each net (half the perimeter of its merged shapes on poly, li1, met1 and met2) is measured after the solve, and a pair whose every shape is mirrored must end equal, or the run stops. Pairs drawn unalike are held equal shape by shape and their lengths are only printed.
 
