@@ -153,6 +153,14 @@ def supplies(vdd):
     return [f"VPWR vpwr 0 {vdd:g}", f"VPB vpb 0 {vdd:g}", "VGND vgnd 0 0", "VNB vnb 0 0"]
 
 
+def deck_head(title, header, cell_file, vdd, waves, ports=PORTS):
+    """Title, includes, supplies, clock and rails, the cell on ports, and the two output loads."""
+    lines = [f"* {title}", f".include \"{header}\"", f".include \"{cell_file}\""]
+    lines += supplies(vdd) + waves.sources()
+    return lines + [f"XDUT {' '.join(ports)} {CELL}",
+                    f"CLOAD_T y_t 0 {LOAD_FF:g}f", f"CLOAD_F y_f 0 {LOAD_FF:g}f"]
+
+
 def label(vector):
     return "".join(str(bit) for bit in vector)
 
@@ -195,10 +203,7 @@ def balance_deck(title, header, cell_file, vdd):
     waves, cycles = balance_stimulus(vdd)
     stop = len(cycles) * PERIOD + PERIOD / 2
 
-    lines = [f"* {title}", f".include \"{header}\"", f".include \"{cell_file}\""]
-    lines += supplies(vdd) + waves.sources()
-    lines += [f"XDUT {' '.join(PORTS + INNER)} {CELL}",
-              f"CLOAD_T y_t 0 {LOAD_FF:g}f", f"CLOAD_F y_f 0 {LOAD_FF:g}f"]
+    lines = deck_head(title, header, cell_file, vdd, waves, PORTS + INNER)
     lines += [f"IPROBE_{net.upper()} 0 {net} dc 0 ac 0" for net in PROBED]
     lines += [".options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17", ".control"]
 
@@ -273,11 +278,8 @@ def keeper_deck(title, header, netlist_file, vdd):
         waves.pulse(waves.rails[f"{pair}_{'t' if value else 'f'}"], hold + PARTIAL_AT, end)
     stop = windows[-1][3] + PERIOD / 2
 
-    lines = [f"* {title}", f".include \"{header}\"", f".include \"{netlist_file}\""]
-    lines += supplies(vdd) + waves.sources()
-    lines += [f"XDUT {' '.join(PORTS)} {CELL}",
-              f"CLOAD_T y_t 0 {LOAD_FF:g}f", f"CLOAD_F y_f 0 {LOAD_FF:g}f",
-              ".options reltol=1e-4 abstol=1e-13 vntol=1e-7",
+    lines = deck_head(title, header, netlist_file, vdd, waves)
+    lines += [".options reltol=1e-4 abstol=1e-13 vntol=1e-7",
               ".control", f"tran 10p {stop:.3f}n 0 200p"]
     for partial, start, hold, end in windows:
         name = set_name(partial)

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "cells" / "DRP_AND2_1.v"
 SCRIPT = ROOT / "benches" / "DRP_AND2_1_balance.py"
+STUDY = ROOT / "benches" / "DRP_AND2_1_sizing.py"
 FAULT = ROOT / "tests" / "faults" / "and2_model_combinational.patch"
 LAYOUT = ROOT / "build" / "drp333" / "gds" / "DRP_AND2_1.gds"
 CONFIG = "signoff/drp333.toml"
@@ -19,6 +20,9 @@ TIMEOUT = 300
 spec = importlib.util.spec_from_file_location("DRP_AND2_1_balance", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+spec = importlib.util.spec_from_file_location("DRP_AND2_1_sizing", STUDY)
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
 
 # Sample points, in ns after the cycle starts. Each lies 50 ps before the edge that
 # ends its phase: the CLK rise, the return of the pairs to the spacer and the CLK fall.
@@ -27,8 +31,6 @@ PHASES = {"precharge": bench.PERIOD / 2 - 0.05,
           "end": bench.PERIOD - 0.05}
 MARKER = "samples complete"
 OUTPUTS = ("y_t", "y_f")
-LOW_PCT = 10.0
-HIGH_PCT = 90.0
 
 
 class SampleError(Exception):
@@ -154,11 +156,8 @@ def deck(header, netlist, vdd):
     waves, vectors = stimulus(vdd)
     times = sample_times(vectors)
     stop = len(vectors) * bench.PERIOD + bench.PERIOD / 2
-    lines = ["* DRP_AND2_1 model comparison", f".include \"{header}\"", f".include \"{netlist}\""]
-    lines += bench.supplies(vdd) + waves.sources()
-    lines += [f"XDUT {' '.join(bench.PORTS)} {bench.CELL}",
-              f"CLOAD_T y_t 0 {bench.LOAD_FF:g}f", f"CLOAD_F y_f 0 {bench.LOAD_FF:g}f",
-              ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17", ".control",
+    lines = bench.deck_head("DRP_AND2_1 model comparison", header, netlist, vdd, waves)
+    lines += [".options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17", ".control",
               f"tran 5p {stop:.3f}n 0 20p"]
     for (cycle, phase), time in times.items():
         for output in OUTPUTS:
@@ -172,9 +171,9 @@ def deck(header, netlist, vdd):
 def level(volts, vdd):
     """Logic value of an output within 10% of a rail, else None."""
     percent = 100 * volts / vdd
-    if percent <= LOW_PCT:
+    if percent <= bench.OUTPUT_LOW_PCT:
         return 0
-    if percent >= HIGH_PCT:
+    if percent >= bench.OUTPUT_HIGH_PCT:
         return 1
     return None
 
@@ -238,7 +237,7 @@ def test_extracted_cell_matches_the_model(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert shutil.which("signoff"), "signoff is not on PATH"
     assert LAYOUT.is_file(), f"no {LAYOUT.relative_to(ROOT)}: run make drp333 first"
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = study.model_library()
     assert library.is_file(), f"no model library at {library}"
 
     # extract the drp333 cell as signoff does, away from build/
@@ -249,9 +248,10 @@ def test_extracted_cell_matches_the_model(tmp_path):
     assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
 
     # same stimulus at tt
-    vdd = 1.8
+    tt = study.CORNERS["tt"]
+    vdd = tt["vdd"]
     header = tmp_path / "header.spice"
-    header.write_text(f".lib \"{library}\" tt\n.temp 25\n.param vdd={vdd}\n")
+    header.write_text(f".lib \"{library}\" tt\n.temp {tt['temperature']}\n.param vdd={vdd}\n")
     text, times = deck(header, netlist, vdd)
     (tmp_path / "compare.sp").write_text(text)
     (tmp_path / ".spiceinit").write_text(bench.SPICEINIT)
